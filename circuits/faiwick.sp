@@ -1,0 +1,24 @@
+* Faiwick top level
+.subckt faiwick PAD OUT VREF VDD VSS
+
+* pad structure on the supply pins
+Xpad PAD SUM GATE VDD VSS VDD_T VSS_T pad_network
+Xclamp VDD VSS clamp
+
+* pad line and rail buses (0.5 Ohm each, metal)
+Rline PAD SUM 0.5
+Rbus_vdd VDD VDD_T 0.5
+Rbus_vss VSS VSS_T 0.5
+
+* TIA side
+Xtia SUM GATE VREF OUT PB VDD_T VSS_T tia
+Xbias PB VDD_T VSS_T bias
+
+* estimated wire loads
+* bond pad: 80 um square on TopMetal2 over substrate
+Cw_pad PAD VSS 50f
+Cw_sum SUM VSS_T 20f
+Cw_gate GATE VSS_T 5f
+Cw_out OUT VSS_T 20f
+Cw_pb PB VDD_T 10f
+.ends faiwick
