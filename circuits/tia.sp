@@ -1,0 +1,15 @@
+* Shunt-feedback TIA
+.subckt tia SUM GATE VREF OUT PB VDD VSS
+
+Xota REFF GATE OUT PB VDD VSS ota
+
+* reference filter, 100 kOhm and 10 pF
+XRFLT VREF REFF VSS rppd w=0.5u l=194u
+XCFLT REFF VSS cap_cmim w=81.6u l=81.6u
+
+* feedback
+* RF 19.9 kOhm at typical, 22.2 and 17.7 kOhm at the corners
+XRF OUT SUM VSS rppd w=1u l=77.2u
+* CF 0.70 pF, bottom plate on OUT to keep SUM light
+XCF SUM OUT cap_cmim w=21.5u l=21.5u
+.ends tia

@@ -1,0 +1,226 @@
+#!/usr/bin/env python3
+"""Largest device and gate voltages of one HBM run, from its netlist listing and raw file."""
+
+import argparse
+import os
+import re
+import sys
+
+import numpy as np
+
+GATE_GRACE_S = 10e-9
+LISTING = "expanded.txt"
+RAW = "hbm.raw"
+
+# kit MOS models, family in the first group
+MOS_MODEL = re.compile(r"sg13g2_(lv|hv)_[np]mos_psp(_rf)?")
+MOS_INSTANCE = re.compile(r"nsg13_(lv|hv)_[np]mos")
+NUMBERED_LINE = re.compile(r"\s*\d+ : (.*)")
+GROUND = {"0", "gnd"}
+FAMILIES = ("lv", "hv")
+
+
+class PostError(Exception):
+    pass
+
+
+def read_raw(path):
+    """Variable names and the (points, variables) matrix of a binary ngspice raw file."""
+    header = {}
+    names = []
+    with open(path, "rb") as raw:
+        if not raw.read(1):
+            raise PostError(f"{path} is empty")
+        raw.seek(0)
+
+        for line in raw:
+            text = line.decode("latin-1").rstrip("\r\n")
+            if text == "Binary:":
+                break
+            if text == "Values:":
+                raise PostError(f"{path} is an ASCII raw file; write it in binary")
+            if text.startswith(("\t", " ")):
+                fields = text.split()
+                if len(fields) < 3 or fields[0] != str(len(names)):
+                    raise PostError(f"{path}: garbled variable line {text.strip()!r}")
+                names.append(fields[1].lower())
+                continue
+            key, colon, value = text.partition(":")
+            if not colon:
+                raise PostError(f"{path}: garbled header line {text[:60]!r}")
+            header[key.strip()] = value.strip()
+        else:
+            raise PostError(f"{path} ends inside its header")
+        offset = raw.tell()
+
+    if "Title" not in header:
+        raise PostError(f"{path} has no Title line, so it is not an ngspice raw file")
+    if "complex" in header.get("Flags", "") or "real" not in header.get("Flags", ""):
+        raise PostError(f"{path}: flags {header.get('Flags')!r}, expected real data")
+    try:
+        variables = int(header["No. Variables"])
+        points = int(header["No. Points"])
+    except (KeyError, ValueError):
+        raise PostError(f"{path}: no readable variable or point count") from None
+    if variables != len(names) or variables < 2:
+        raise PostError(f"{path}: {len(names)} variables listed, header says {variables}")
+    if names[0] != "time":
+        raise PostError(f"{path}: first variable is {names[0]!r}, not a transient")
+    if points < 1:
+        raise PostError(f"{path} holds no points")
+
+    expected = offset + 8 * points * variables
+    size = os.path.getsize(path)
+    if size < expected:
+        raise PostError(f"{path} is truncated: {size} bytes of {expected}")
+    if size > expected:
+        raise PostError(f"{path} is garbled: {size - expected} bytes past the last point")
+    data = np.memmap(path, dtype="<f8", mode="r", offset=offset, shape=(points, variables))
+    return names, data
+
+
+def read_devices(path):
+    """Terminals (d, g, s, b) of every sg13_lv and sg13_hv MOS in a flattened listing."""
+    with open(path, "rb") as listing:
+        content = listing.read()
+    if not content.strip():
+        raise PostError(f"{path} is empty")
+    if b"\0" in content:
+        raise PostError(f"{path} is garbled: it holds binary data")
+    lines = [line for line in content.decode("latin-1").splitlines() if line.strip()]
+
+    devices = {family: [] for family in FAMILIES}
+    cards = []
+    # Only the title, on the first line, is unnumbered.
+    for number, line in enumerate(lines):
+        match = NUMBERED_LINE.fullmatch(line.rstrip())
+        if match:
+            cards.append(match.group(1))
+        elif number > 0:
+            raise PostError(f"{path} is garbled near {line[:60]!r}")
+    if not cards or cards[-1].split()[0].lower() != ".end":
+        raise PostError(f"{path} is truncated: no .end card")
+
+    for card in cards:
+        tokens = card.split()
+        if tokens[0].startswith("."):
+            continue
+        family = mos_family(tokens)
+        if family is None:
+            continue
+        if len(tokens) < 5:
+            raise PostError(f"{path}: MOS card with fewer than four nodes: {card[:80]!r}")
+        devices[family].append(tuple(node.lower() for node in tokens[1:5]))
+
+    for family in FAMILIES:
+        if not devices[family]:
+            raise PostError(f"{path}: no sg13_{family} MOS device found")
+    return devices
+
+
+def mos_family(tokens):
+    """lv or hv for a kit MOS card, else None. Cards cut short fall back on the instance name."""
+    if len(tokens) > 5:
+        model = MOS_MODEL.fullmatch(tokens[5].rsplit(":", 1)[-1].lower())
+        return model.group(1) if model else None
+    instance = MOS_INSTANCE.fullmatch(tokens[0].rsplit(".", 1)[-1].lower())
+    return instance.group(1) if instance else None
+
+
+class Voltages:
+    """Node voltages over time, ground included."""
+
+    def __init__(self, names, data):
+        self.data = data
+        self.index = {name: column for column, name in enumerate(names)}
+        self.time = np.asarray(data[:, 0])
+        if not np.all(np.isfinite(self.time)) or np.any(np.diff(self.time) < 0):
+            raise PostError(f"{RAW} is garbled: its time axis is not finite and rising")
+
+    def column(self, node):
+        node = node.lower()
+        if node in GROUND:
+            return None
+        for name in (f"v({node})", node):
+            if name in self.index:
+                return self.index[name]
+        raise PostError(f"node {node} is not in {RAW}")
+
+    def matrix(self, nodes):
+        """(points, len(nodes)) voltages; ground reads 0."""
+        columns = [self.column(node) for node in nodes]
+        stored = sorted({column for column in columns if column is not None})
+        values = np.zeros((len(self.time), len(stored) + 1))
+        values[:, :-1] = self.data[:, stored]
+        if not np.all(np.isfinite(values)):
+            raise PostError(f"{RAW} holds non-finite voltages")
+        position = {column: place for place, column in enumerate(stored)}
+        return values[:, [position.get(column, -1) for column in columns]]
+
+
+def largest_terminal_voltage(voltages, terminals):
+    """max over time and devices of max_k v_k - min_k v_k, the widest of the six terminal pairs."""
+    nodes = sorted({node for device in terminals for node in device})
+    place = {node: k for k, node in enumerate(nodes)}
+    v = voltages.matrix(nodes)
+    devices = np.unique(np.array([[place[node] for node in device] for device in terminals]), axis=0)
+
+    # chunks keep the (points, devices, 4) block near 64 MB
+    chunk = max(1, 2_000_000 // len(v))
+    largest = 0.0
+    for start in range(0, len(devices), chunk):
+        vt = v[:, devices[start:start + chunk]]
+        span = vt.max(axis=2) - vt.min(axis=2)
+        largest = max(largest, float(span.max()))
+    return largest
+
+
+def largest_gate_voltage(voltages, pairs):
+    """max over pairs of |v(node) - v(reference)| for t >= 10 ns, the value at 10 ns interpolated."""
+    t = voltages.time
+    if t[-1] < GATE_GRACE_S:
+        raise PostError(f"the run ends at {t[-1]:.3g} s, before the first {GATE_GRACE_S:.0e} s pass")
+    later = t >= GATE_GRACE_S
+    largest = 0.0
+    for node, reference in pairs:
+        v = voltages.matrix([node, reference])
+        difference = v[:, 0] - v[:, 1]
+        at_grace = np.interp(GATE_GRACE_S, t, difference)
+        largest = max(largest, abs(at_grace), float(np.abs(difference[later]).max(initial=0.0)))
+    return largest
+
+
+def gate_pair(text):
+    node, colon, reference = text.partition(":")
+    if not colon or not node or not reference or ":" in reference:
+        raise argparse.ArgumentTypeError(f"{text!r} is not NODE:REFERENCE")
+    return node, reference
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--gate", type=gate_pair, action="append", required=True,
+                        metavar="NODE:REFERENCE", help="gate node and its local ground; repeatable")
+    args = parser.parse_args()
+
+    try:
+        folder = os.environ.get("SIGNOFF_DIR")
+        if not folder:
+            raise PostError("SIGNOFF_DIR is not set")
+        devices = read_devices(os.path.join(folder, LISTING))
+        voltages = Voltages(*read_raw(os.path.join(folder, RAW)))
+        lv = largest_terminal_voltage(voltages, devices["lv"])
+        hv = largest_terminal_voltage(voltages, devices["hv"])
+        gate = largest_gate_voltage(voltages, args.gate)
+    except (PostError, OSError) as error:
+        print(f"hbm_post: {error}", file=sys.stderr)
+        return 1
+
+    print(f"lv_max_v = {lv:.6g}")
+    print(f"hv_max_v = {hv:.6g}")
+    print(f"gate_max_v = {gate:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

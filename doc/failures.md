@@ -1,0 +1,43 @@
+# Design failures
+
+Each entry is a failure met while the first cut was built, with its cause and the fix that was kept.
+
+## Clamp
+
+**Clamp fired on the 10 us supply ramp.** The first cut drew 5.8 mA at ff, 105 C, 1.32 V with wcs resistors and capacitors, with the big gate at 0.59 V. The timer lags VDD by 0.31 V on that ramp, and a chain of balanced inverters resolves while still below threshold, where the 5 mm device already conducts. Every stage now leans towards its idle state (N1 low, N2 high, big gate low) and a 12 kOhm rppd bleeds the big gate. The case gives well under 100 uA now.
+
+**Skewed chain too slow for the first nanoseconds.** With the skew alone, PS at typical put 6.2 V on VDD, 8.5 V on D1n and 6.2 V on the input pair at 1.7 ns. The weak inverter-2 NMOS let N2 couple up through the large inverter-3 PMOS. Inverters 1 and 2 were made stronger and the inverter-3 PMOS grew to 1 mm.
+
+**Speed-ups that broke something else.** A balanced inverter 1 brought the ramp failure back (3.3 mA). A diode level shift in inverter 1 slowed the trigger (ND lv 5.0 to 5.5 V). A hold capacitor on N2 made the ramp fail again, because N2 could no longer follow VDD. We kept a 10 pF kick capacitor from VDD to the big gate, which lifts it on a zap edge before the unpowered chain can act and moves it by only 20 mV on a 10 us ramp, and raised the decoupler from 40 to 60 pF (0.2 nC at 3.3 V needs at least 56 pF). ND lv went from 4.5 to 3.1 V.
+
+## Pad network
+
+**D1 split into wider fingers.** D1 as w=20u ng=4 (same total width) drops 0.7 V (nmos) and 1.3 V (pmos) more than w=10u ng=2 at ss and 105 C, and put PS hv at 8.24 V. D1 went back to two 5 um fingers a unit. Note that the split into m copies does not matter in the models, but the split into fingers does.
+
+## Bias
+
+**Narrow-width shift in the NMOS pair.** XN2 as one w=8u device against XN1 at w=2u set a current about 30% off the design, from narrow-width effects alone. XN2 is now four copies of the XN1 unit, and the rppd was retuned to 37.9 um.
+
+**Start-up pull-up too strong.** The first pull-up (pmos w=0.3u l=10u, gate on VSS) drew 0.6 to 1.8 uA for good. It was first cut down with a stack of four small long devices.
+
+**Floating nodes in that stack.** On a zap edge the models drove the inner nodes of the four-device stack to -12 to -16 V, so the unpowered channel read 12.6 to 16.6 V on an lv device in PS, ND and PTP. The edge is far shorter than the transit time of a 10 um channel, where the quasi-static model no longer holds, and the stack still reached -7 V with a 10 ns edge. The pull-up is now one w=0.15u l=10u device gated by NG, strongest while the core is off, and the bias devices see at most 2.4 V in every HBM mode.
+
+**Measure window past the end of the run.** A `meas` whose window lies beyond the last time point returned 0 rather than failing. The startup bench checks the end time itself before it measures.
+
+## OTA and TIA
+
+**Wide single lv fingers.** The threshold of an lv PMOS rises with finger width in the models (about 0.55 V for a 40 um finger against 0.36 V at 10 um), so a wider pair needed more V_SG. Every wide device now uses 5 um fingers.
+
+**Low OTA gain.** The first cut gave 51.7 dB, with the mirror at l=0.5u and M6 near triode. The mirror went to l=2u and M6 to l=0.7u, for 56 to 58 dB. A mirror at l=3u dropped the second pole from 137 to 112 MHz and was reverted to 2u.
+
+**Second pole too close.** With a 36-unit second stage the second pole was only 1.26 f_u. It is now 45 units with 2.06 pF of Cc, for 2.2 f_u.
+
+**Noise over budget.** The first noise result was 7.1 nA at slow_1p08V_105C, with gm1 of only 0.55 to 0.74 mS. The pair now carries 100 uA a side at 120 um, for 5.95 nA.
+
+**Systematic offset.** A mirror too narrow for M6 gave -1.3 to -2.1 mV. The mirror width went to 20 um, for under 0.6 mV.
+
+## Benches
+
+**Operating point on a capacitor-only node.** A block deck with OUT held only by capacitors failed its operating point, and gmin stepping left OUT at VDD. The node got a DC path, and idle levels now come from settled transients.
+
+**Deck starting with a model line.** ngspice reads the first line as the title, so a deck whose first line was a `.lib` silently lost its models. Every deck now starts with a title line.
