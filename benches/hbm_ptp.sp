@@ -39,7 +39,7 @@ Rfloat_vref vref 0 1G
 .control
 set num_threads=1
 save all
-tran 1n 2u
+tran 1n 2u uic
 write hbm.raw
 listing e > expanded.txt
 .endc

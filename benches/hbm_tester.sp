@@ -2,10 +2,8 @@
 
 .subckt hbm_tester PIN GND vzap=2000
 
-* storage capacitor, held at vzap for the operating point and released at the first step
-Vcharge charge GND {vzap}
-Bcharge charge store I = v(charge, store) * (time > 0 ? 1e-15 : 1)
-Cesd store GND 100p
+* storage capacitor, charged to vzap; the decks start with uic from an unpowered channel
+Cesd store GND 100p ic={vzap}
 
 * relay: conductance swept from 1 pS to 10 S over 0.15 ns
 Vrelay relay GND PWL(0 0 0.15n 1)

@@ -1,0 +1,77 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by working concrete cases through it at the worst corner. The table keeps each fault that could be shown, the fix that went into the design, and the run that now covers it. A second reading of the plan added case C1. Figures are from the schematic, from the sign-off run of ``signoff run signoff/faiwick.toml`` (and ``signoff/crossings.toml`` for C1) unless the entry says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 25 20 14
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - result now
+   * - R1
+     - CF written in fF and left out of the loop's natural frequency: 0.6 fF gives zeta 0.12, 12.5 dB of peaking and 14 deg of phase margin.
+     - blocker
+     - CF is 0.70 pF of cap_cmim, and omega_0 squared is omega_u / (RF (C_T + CF)).
+     - ac.peaking_db and loop.pm_deg at fast_1p32V_m40C, ac.bw_mhz at slow_1p08V_105C
+     - RESULT_R1
+   * - R2
+     - A second pole at only 3 f_0 costs about 20 deg: 37 deg of margin at typical and 2.5 dB of peaking at fast.
+     - major
+     - Second pole at 2 f_u or more (gm2 about 4 mS at 450 uA, Cc 2.06 pF). The OTA block run at typical gives f_u 96 MHz and an effective second pole of 214 MHz.
+     - loop.pm_deg at 0 and 20 uA, every corner
+     - RESULT_R2
+   * - R3
+     - RF window nearly used up: 20.0 kOhm becomes 22.33 kOhm at slow_1p08V_105C against 22.4 kOhm.
+     - major
+     - RF is centred at 19.9 kOhm (rppd w=1u l=77.2u).
+     - channel.zt_kohm and ac.zt_kohm at every corner
+     - RESULT_R3
+   * - R4
+     - D1 sized by junction width. The kit's junction model cannot carry ESD current, so a 60 um junction diode still drops 20.9 V at 1.33 A.
+     - blocker
+     - D1 is sized by channel width, 1000 um a device (w=10u ng=2 m=100), so the reverse-mode channel carries the zap.
+     - hbm_* hv_max_v at every corner
+     - RESULT_R4
+   * - R5
+     - 1000 um of D1 a device adds about 0.8 pF at the pad, against 200 fF.
+     - blocker for one row
+     - The stress rows are met first, and the capacitance row stays pending until three attempts are recorded.
+     - padcap.cpad_ff at every corner
+     - RESULT_R5
+   * - R6
+     - The first nanoseconds: 0.09 nC lands on about 15 pF before the clamp conducts, and the input pair sees 5.35 V from gate to well.
+     - major
+     - A rail decoupler in the clamp block, budgeted as charge (0.2 nC with the rail at 3.6 V or less). It needs at least 56 pF, so it is 60 pF, and a 10 pF kick capacitor lifts the big gate on the zap edge.
+     - hbm_ps, hbm_nd and hbm_ptp lv_max_v at every corner, 10 ps step over the first 5 ns
+     - RESULT_R6
+   * - R7
+     - The 0.5 Ohm pad line and rail buses, placed between tester and pins, move no figure.
+     - major
+     - The line and buses sit between the pad structure and the TIA, and the gate is measured against the TIA's own VSS_T.
+     - hbm_* gate_max_v
+     - RESULT_R7
+   * - R8
+     - At 4000 V the gate row alone can pass while the rails see about 6 V in the first nanoseconds.
+     - major
+     - Stretch rows for lv_max_v and hv_max_v at 4000 V sit beside the gate rows.
+     - hbm_* at vesd = 4000, all three figures
+     - RESULT_R8
+   * - R9
+     - With RF returned to GATE, RS sits inside the loop with the pad capacitance (a pole near 57 MHz), while a small RS lets several mA through D2 and lifts the gate to about 4.7 V in PS.
+     - major
+     - RF and CF return to SUM, the pad side of RS. RS is 1.5 kOhm of rsil and meets only the gate.
+     - loop.pm_deg, hbm_ps gate_max_v
+     - RESULT_R9
+   * - C1
+     - The ramp row runs slow passives only with ss transistors. With a slow timer (0.33 V of lag) and fast, hot transistors the big gate lifts to about 0.5 V, where 3 to 4 mm of NMOS passes more than 100 uA.
+     - major
+     - Every driver stage leans towards its idle state and a 12 kOhm bleed holds the big gate. The case is a row of its own at ff, 105 C, 1.32 V with wcs resistors and capacitors.
+     - ramp.clamp_peak_ua in signoff/crossings.toml
+     - RESULT_C1
+
+The plan's remark that the -3 dB point never passes 1/(2 pi RF CF) does not hold near critical damping: at slow_1p08V_105C that frequency is 9.3 MHz, while the channel reaches 13.0 MHz. CF therefore stays at 0.70 pF.
