@@ -1,6 +1,6 @@
 # Design failures
 
-Each entry is a failure met while the first cut was built, with its cause and the fix that was kept.
+Each entry is a failure met while the first cut was built, with its cause and the fix that was kept. The figures are from schematic runs made while the fix was found (`signoff sim` and scratch decks), not from the sign-off run.
 
 ## Clamp
 
