@@ -21,7 +21,7 @@ sim: setup
 # pytest, then every sign-off configuration, then the open items
 test: setup
 	@status=0; \
-	$(PYTHON) -m pytest -q tests || status=1; \
+	$(MAKE) --no-print-directory pytest || status=1; \
 	$(MAKE) --no-print-directory signoff || status=1; \
 	$(MAKE) --no-print-directory pending; \
 	exit $$status
