@@ -42,7 +42,7 @@ The plan was reviewed before any circuit was drawn, by working concrete cases th
      - blocker for one row
      - The stress rows are met first, and the capacitance row stays pending until three attempts are recorded.
      - padcap.cpad_ff at every corner
-     - Open: 933 to 975 fF with D1 of 1000 um a device. Attempt 1 (least capacitance per micron) was tried in scratch decks: two 5 um fingers at minimum L are already the best split, and finger width changes nothing. Attempts 2 (gate-driven primaries, about 670 fF) and 3 (a 10 mm clamp, about 840 fF) were estimated by scaling D1 width, not simulated
+     - Open: 933 to 975 fF with D1 of 1000 um a device (schematic, every corner, CI run of faiwick.toml). Attempt 1 was run in scratch decks at typical. Attempts 2 and 3 were run on scratch copies of the product with signoff sim: the size given below with hbm_ps, hbm_nd, hbm_pd and hbm_ns at 2000 V at all four corners, the next smaller size at slow_1p08V_105C only, and padcap at typ_1p20V_27C and slow_1p08V_105C. (1) Least capacitance per micron: two 5 um fingers at minimum L are already the best split; ng=1 and ng=4 cost 12 to 33% more for the same drop, so 1000 um stays at 950 fF. (2) Gate-driven primaries, D1p gate on the clamp's N2 and D1n gate on its BG, 5 mm clamp: 600 um a device is the least that keeps hv under 8.0 V (7.28 V worst, ND at slow_1p08V_105C) and gives 629 fF; at 500 um PD reaches 8.22 V, because the PD path does not pass the clamp and its gate drive does not help there. (3) Strongest practical clamp, a 10 mm big NMOS with the primaries as now: 700 um a device gives hv 7.97 V worst (PS, slow_1p08V_105C) and 709 fF; at 600 um PS reaches 8.81 V. The best figure, 629 fF, is three times the limit: a device small enough for 200 fF (at most about 190 um) drops more than 8 V alone at 1.33 A in the kit's models. None of the attempts is taken into the product: each lowers the hv margin and none meets the row
    * - R6
      - The first nanoseconds: 0.09 nC lands on about 15 pF before the clamp conducts, and the input pair sees 5.35 V from gate to well.
      - major

@@ -62,7 +62,7 @@ Every figure below is from the schematic (no block is drawn yet), from the whole
 | HBM 4000 V, sg13_hv (stretch) | below 8.0 V | 11.7 V (PS) | slow_1p08V_105C | schematic, hbm_* | missed in PS, PD, ND and PTP (stretch) |
 | model agreement and 200-sample yield | 10 %, 196 of 200 | | | model | not built, pending |
 
-The open items, with their reasons, are in signoff/pending, which CI prints. The pad capacitance is the known conflict of this design. In the kit's models only the channel of an hv MOS can carry the zap, and about 1 mm of it per device is needed to keep every hv device under 8.0 V at 2000 V, which adds about 0.8 pF of D1 alone.
+The open items, with their reasons, are in signoff/pending, which CI prints. The pad capacitance is the known conflict of this design. In the kit's models only the channel of an hv MOS can carry the zap, and about 1 mm of it per device is needed to keep every hv device under 8.0 V at 2000 V, which adds about 0.8 pF of D1 alone. Three attempts to lower it are recorded in the design review table, finding R5, run on scratch copies with signoff sim at 2000 V: gate-driven primaries reach 629 fF with 600 um a device, a 10 mm clamp 709 fF with 700 um; neither meets 200 fF, and neither is in the product.
 
 ![Transimpedance at typical](doc/ac_typ.png) ![HBM PS at 2000 V](doc/hbm_ps_typ.png)
 
