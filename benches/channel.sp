@@ -2,6 +2,7 @@
 .include $ROOT/circuits/ota.sp
 .include $ROOT/circuits/tia.sp
 .include $ROOT/circuits/faiwick.sp
+.include $ROOT/circuits/pad_network.sp
 
 .param ton=30u toff=40u tend=50u
 

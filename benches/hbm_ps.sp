@@ -4,6 +4,7 @@
 .include $ROOT/circuits/faiwick.sp
 .include $ROOT/circuits/tia.sp
 .include $ROOT/circuits/ota.sp
+.include $ROOT/circuits/pad_network.sp
 
 * unpowered channel
 Xdut pad out vref vdd vss faiwick

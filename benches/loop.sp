@@ -5,6 +5,7 @@ Faiwick TIA loop gain at the OTA output, 0 and 20 uA
 * Keep these lines in step with both.
 
 .include $ROOT/circuits/ota.sp
+.include $ROOT/circuits/pad_network.sp
 
 .param iph=0 vinj=1 iinj=0
 

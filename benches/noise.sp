@@ -3,6 +3,7 @@ Faiwick channel input-referred noise at 10 uA
 .include $ROOT/circuits/faiwick.sp
 .include $ROOT/circuits/tia.sp
 .include $ROOT/circuits/ota.sp
+.include $ROOT/circuits/pad_network.sp
 
 * supplies
 Vdd vdd_src 0 {vdd}

@@ -1,4 +1,5 @@
 * Pad capacitance of the protection at 0.35 V
+.include $ROOT/circuits/pad_network.sp
 
 * rails
 Vsupply vdd 0 {vdd}

@@ -1,0 +1,103 @@
+"""Kit loading, PCell placement and output shared by the layout scripts."""
+
+import os
+import sys
+
+KIT = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout")
+sys.path[:0] = [
+    os.path.join(KIT, "python"),
+    os.path.join(KIT, "python", "pycell4klayout-api", "source", "python"),
+]
+
+import klayout.db as db  # noqa: E402
+
+# the kit's PCell code imports pya
+sys.modules.setdefault("pya", db)
+import sg13g2_pycell_lib  # noqa: E402,F401
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+# GDS layer, datatype
+LAYERS = {
+    "Activ": (1, 0),
+    "GatPoly": (5, 0),
+    "Cont": (6, 0),
+    "nSD": (7, 0),
+    "Metal1": (8, 0),
+    "pSD": (14, 0),
+    "Via1": (19, 0),
+    "Metal2": (10, 0),
+    "Via2": (29, 0),
+    "Metal3": (30, 0),
+    "Via3": (49, 0),
+    "Metal4": (50, 0),
+    "Via4": (66, 0),
+    "Metal5": (67, 0),
+    "TopVia1": (125, 0),
+    "TopMetal1": (126, 0),
+    "TopVia2": (133, 0),
+    "TopMetal2": (134, 0),
+    "NWell": (31, 0),
+    "ThickGateOx": (44, 0),
+}
+# pin shapes and their text, on each metal
+PIN_DATATYPE = 2
+TEXT_DATATYPE = 25
+
+
+def new_layout(top_name):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    return layout, layout.create_cell(top_name)
+
+
+def pcell(layout, name, **params):
+    """One kit PCell variant. Call one at a time, never from parallel workers."""
+    cell = layout.create_cell(name, "SG13_dev", {k: str(v) for k, v in params.items()})
+    if cell is None:
+        raise RuntimeError(f"the kit has no PCell {name}")
+    return cell
+
+
+def place(top, cell, x, y):
+    top.insert(db.CellInstArray(cell.cell_index(), db.Trans(db.Point(round(x * 1000), round(y * 1000)))))
+
+
+def layer(layout, name, datatype=None):
+    number, dt = LAYERS[name]
+    return layout.layer(number, dt if datatype is None else datatype)
+
+
+def box(top, name, x1, y1, x2, y2):
+    """A rectangle in um."""
+    shape = db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
+    top.shapes(layer(top.layout(), name)).insert(shape)
+    return shape
+
+
+def label(top, metal, text, x, y, size=0.5):
+    """A port in the top cell: a pin square and its text, over drawn metal at (x, y)."""
+    layout = top.layout()
+    half = size / 2
+    top.shapes(layer(layout, metal, PIN_DATATYPE)).insert(db.DBox(x - half, y - half, x + half, y + half))
+    top.shapes(layer(layout, metal, TEXT_DATATYPE)).insert(db.DText(text, db.DTrans(db.DVector(x, y))))
+
+
+def write(layout, top, picture=True):
+    """build/gds/CELL.gds, and doc/layout_CELL.png for the datasheet."""
+    gds_dir = os.path.join(ROOT, "build", "gds")
+    os.makedirs(gds_dir, exist_ok=True)
+    path = os.path.join(gds_dir, f"{top.name}.gds")
+    layout.write(path)
+    if picture:
+        import klayout.lay as lay
+
+        view = lay.LayoutView()
+        view.load_layout(path)
+        view.load_layer_props(os.path.join(KIT, "tech", "sg13g2.lyp"))
+        view.max_hier()
+        view.zoom_fit()
+        view.set_config("background-color", "#ffffff")
+        view.set_config("grid-visible", "false")
+        view.save_image(os.path.join(ROOT, "doc", f"layout_{top.name}.png"), 800, 600)
+    return path
