@@ -3,9 +3,16 @@
 PYTHON_ENV := build/venv
 PYTHON := $(PYTHON_ENV)/bin/python
 CONFIGS := $(wildcard signoff/*.toml)
+DRAWN := pad_primary pad_secondary clamp ota_input_pair
+ifndef PYTHON_EXE
+PYTHON_EXE = $(error PYTHON_EXE must name a Python with the klayout module)
+endif
 export PATH := $(CURDIR)/$(PYTHON_ENV)/bin:$(PATH)
 
-.PHONY: setup sim test pytest signoff pending plots clean
+.PHONY: setup sim test pytest signoff pending plots clean layout extracted crossings
+
+# the kit's PCells are made one at a time
+.NOTPARALLEL:
 
 setup: $(PYTHON_ENV)/.done
 
@@ -18,8 +25,26 @@ $(PYTHON_ENV)/.done: requirements.txt
 sim: setup
 	signoff sim signoff/faiwick.toml channel --corner typ_1p20V_27C
 
+# drawn cells: build/gds/CELL.gds, the discharge-path figures, doc/layout_CELL.png
+layout: $(DRAWN:%=build/gds/%.gds)
+
+build/gds/%.gds: layout/%.py layout/kit.py scripts/path_resistance.py
+	$(PYTHON_EXE) layout/$*.py
+
+# Magic's extraction with the fingers merged back into the schematic's units
+extracted: $(DRAWN:%=build/merged/%.spice)
+
+build/merged/%.spice: build/gds/%.gds circuits/%.sp scripts/merge_units.py signoff/%.toml | setup
+	signoff extract signoff/$*.toml $*
+	mkdir -p build/merged
+	$(PYTHON) scripts/merge_units.py build/extracted/$*.spice --schematic circuits/$*.sp --cell $* -o $@
+
+# each block's shortest bench at the crossings of the ranges, outside CI
+crossings: setup
+	$(PYTHON) scripts/crossings.py
+
 # pytest, then every sign-off configuration, then the open items
-test: setup
+test: setup extracted
 	@status=0; \
 	$(MAKE) --no-print-directory pytest || status=1; \
 	$(MAKE) --no-print-directory signoff || status=1; \

@@ -1,0 +1,210 @@
+"""Merge Magic's parallel MOS fingers back into the schematic's units.
+
+Magic extracts every finger of a PCell as its own device with its own junction areas.
+We keep the schematic's device lines (kit device, w, ng, m) wherever the extracted
+fingers between the same nets add up to the same width, keep every other extracted
+device as it is, and keep Magic's capacitors.
+"""
+
+import argparse
+import collections
+import re
+import sys
+
+MOS_MODELS = {"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos"}
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
+NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?[a-z]*$")
+TOLERANCE = 0.01
+
+
+class NetlistError(ValueError):
+    pass
+
+
+def value(text):
+    match = NUMBER.match(text.lower())
+    if not match:
+        raise NetlistError(f"not a number: {text!r}")
+    return float(match.group(1)) * SCALE.get(match.group(2) or "", 1.0)
+
+
+def cards(text):
+    """Lines with continuations joined, comments and blank lines dropped."""
+    lines = []
+    for raw in text.splitlines():
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not lines:
+                raise NetlistError("continuation line with nothing before it")
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def subcircuit(text, name=None):
+    """Ports and element lines of the named subcircuit, or of the only one."""
+    found = {}
+    current = None
+    for line in cards(text):
+        words = line.split()
+        head = words[0].lower()
+        if head == ".subckt":
+            if current is not None:
+                raise NetlistError(f"subcircuit {words[1]} inside {current[0]}")
+            current = (words[1], [w for w in words[2:] if "=" not in w], [])
+        elif head == ".ends":
+            if current is None:
+                raise NetlistError(".ends with no .subckt")
+            found[current[0].lower()] = current
+            current = None
+        elif current is not None:
+            current[2].append(line)
+        elif head not in (".end",) and not head.startswith("."):
+            raise NetlistError(f"element outside a subcircuit: {line!r}")
+    if current is not None:
+        raise NetlistError(f"subcircuit {current[0]} has no .ends")
+    if name is None:
+        if len(found) != 1:
+            raise NetlistError(f"expected one subcircuit, found {sorted(found)}")
+        name = next(iter(found))
+    if name.lower() not in found:
+        raise NetlistError(f"no subcircuit {name}")
+    name, ports, body = found[name.lower()]
+    return name, ports, body
+
+
+def device(line):
+    """Name, nets, model and parameters of an X line."""
+    words = line.split()
+    params = {}
+    rest = []
+    for word in words[1:]:
+        if "=" in word:
+            key, _, text = word.partition("=")
+            params[key.lower()] = text
+        else:
+            rest.append(word.lower())
+    if len(rest) < 2:
+        raise NetlistError(f"device with no model: {line!r}")
+    return words[0], rest[:-1], rest[-1], params
+
+
+def mos_key(nets, model, params):
+    drain, gate, source, bulk = nets
+    return (model, round(value(params["l"]) * 1e9), gate, bulk, frozenset((drain, source)))
+
+
+def mos_width(params):
+    return value(params["w"]) * value(params.get("m", "1"))
+
+
+def merge(schematic_text, extracted_text, cell):
+    _, schematic_ports, schematic_body = subcircuit(schematic_text, cell)
+    name, ports, body = subcircuit(extracted_text, cell)
+    if [p.lower() for p in ports] != [p.lower() for p in schematic_ports]:
+        raise NetlistError(f"ports {ports} against the schematic's {schematic_ports}")
+
+    # schematic units by terminal class
+    wanted = collections.OrderedDict()
+    for line in schematic_body:
+        if line[0].lower() != "x":
+            continue
+        label, nets, model, params = device(line)
+        if model not in MOS_MODELS:
+            continue
+        if len(nets) != 4:
+            raise NetlistError(f"schematic MOS {label} has {len(nets)} terminals")
+        wanted.setdefault(mos_key(nets, model, params), []).append((label, nets, model, params))
+
+    # extracted fingers by the same classes
+    drawn = collections.defaultdict(float)
+    others = []
+    capacitors = []
+    dummies = 0
+    for line in body:
+        kind = line[0].lower()
+        if kind == "c":
+            words = line.split()
+            if len(words) < 4:
+                raise NetlistError(f"capacitor with too few fields: {line!r}")
+            value(words[3])
+            capacitors.append((words[1].lower(), words[2].lower(), line))
+        elif kind == "x":
+            label, nets, model, params = device(line)
+            if model in MOS_MODELS:
+                if len(nets) != 4 or "w" not in params or "l" not in params:
+                    raise NetlistError(f"extracted MOS {label} is incomplete: {line!r}")
+                if nets[0] == nets[2]:
+                    # shorted dummy
+                    dummies += 1
+                    continue
+                drawn[mos_key(nets, model, params)] += mos_width(params)
+            else:
+                others.append((nets, line))
+        elif kind in "rd":
+            others.append(([net.lower() for net in line.split()[1:3]], line))
+        else:
+            raise NetlistError(f"unexpected element: {line!r}")
+
+    for key in set(wanted) | set(drawn):
+        schematic_width = sum(mos_width(p) for *_, p in wanted.get(key, []))
+        if key not in drawn or key not in wanted or abs(drawn[key] - schematic_width) > TOLERANCE * schematic_width:
+            model, length, gate, bulk, pair = key
+            raise NetlistError(
+                f"{model} l={length}n gate {gate} bulk {bulk} between {sorted(pair)}: "
+                f"drawn {drawn.get(key, 0) * 1e6:.4g} um, schematic {schematic_width * 1e6:.4g} um"
+            )
+
+    out = [f"* generated by scripts/merge_units.py from Magic's extraction of {name}", f".subckt {name} {' '.join(ports)}"]
+    live = {p.lower() for p in ports}
+    for units in wanted.values():
+        for label, nets, model, params in units:
+            keep = " ".join(f"{k}={v}" for k, v in params.items())
+            out.append(f"{label} {' '.join(nets)} {model} {keep}")
+            live.update(nets)
+    for nets, line in others:
+        out.append(line)
+        live.update(nets)
+
+    kept = dropped = 0.0
+    for first, second, line in capacitors:
+        farads = value(line.split()[3])
+        if first in live and second in live:
+            out.append(line)
+            kept += farads
+        else:
+            dropped += farads
+    out.append(".ends")
+    summary = {"units": sum(len(u) for u in wanted.values()), "fingers_merged": len(drawn), "dummies": dummies,
+               "kept_ff": kept * 1e15, "dropped_ff": dropped * 1e15}
+    return "\n".join(out) + "\n", summary
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("extracted")
+    parser.add_argument("--schematic", required=True)
+    parser.add_argument("--cell", required=True)
+    parser.add_argument("-o", "--output", required=True)
+    args = parser.parse_args(argv)
+    try:
+        with open(args.schematic) as text:
+            schematic = text.read()
+        with open(args.extracted) as text:
+            extracted = text.read()
+        netlist, summary = merge(schematic, extracted, args.cell)
+    except (OSError, NetlistError, KeyError) as error:
+        print(f"merge_units: {args.cell}: {error}", file=sys.stderr)
+        return 1
+    with open(args.output, "w") as out:
+        out.write(netlist)
+    print(f"{args.cell}: {summary['units']} schematic units, {summary['dummies']} dummies dropped, "
+          f"{summary['kept_ff']:.1f} fF kept, {summary['dropped_ff']:.1f} fF on dead nets dropped")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,193 @@
+"""Tests of our LU.b and wide-metal spacing check on small layouts of known answer."""
+
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+SCRIPT = ROOT / "scripts" / "rule_check.py"
+
+ACTIV = (1, 0)
+PSD = (14, 0)
+NWELL = (31, 0)
+METAL1 = (8, 0)
+METAL2 = (10, 0)
+
+# the inscribed 256-gon reads at most 0.008% high, and the answer is rounded to 1 nm
+TOLERANCE = 0.003
+
+
+def write_gds(folder, boxes, name="cell"):
+    """boxes: (layer, x1, y1, x2, y2) in um."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell(name)
+    for layer, x1, y1, x2, y2 in boxes:
+        top.shapes(layout.layer(*layer)).insert(db.DBox(x1, y1, x2, y2))
+    path = folder / f"{name}.gds"
+    layout.write(str(path))
+    return path
+
+
+def tie(x1, y1, x2, y2):
+    return [(ACTIV, x1, y1, x2, y2), (PSD, x1 - 0.2, y1 - 0.2, x2 + 0.2, y2 + 0.2)]
+
+
+def run(*arguments):
+    return subprocess.run([sys.executable, str(SCRIPT), *map(str, arguments)], cwd=ROOT,
+                          capture_output=True, text=True, timeout=300)
+
+
+def figures(result):
+    assert result.returncode == 0, result.stderr
+    values = {}
+    for line in result.stdout.splitlines():
+        if " = " in line:
+            name, value = line.split(" = ")
+            values[name] = float(value)
+    return values
+
+
+def assert_fails(result):
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert result.stderr.strip()
+
+
+# LU.b
+
+def test_latchup_straight_distance(tmp_path):
+    path = write_gds(tmp_path, tie(0, 0, 1, 1) + [(ACTIV, 9, 0, 10, 1)])
+    values = figures(run(path))
+    assert values["lub_worst_um"] == pytest.approx(9.0, abs=TOLERANCE)
+    assert values["lub_margin_um"] == pytest.approx(11.0, abs=TOLERANCE)
+
+
+def test_latchup_diagonal_is_euclidean(tmp_path):
+    # far corner (8, 8) against the tie's corner (1, 1): not 7 (square) nor 14 (Manhattan)
+    path = write_gds(tmp_path, tie(0, 0, 1, 1) + [(ACTIV, 7, 7, 8, 8)])
+    values = figures(run(path))
+    assert values["lub_worst_um"] == pytest.approx(7 * math.sqrt(2), abs=TOLERANCE)
+
+
+def test_latchup_worst_point_inside_a_ring(tmp_path):
+    # The centre of a 30 um ring is 15 um from every side, farther than any corner of the N+ box.
+    ring = tie(-1, -1, 31, 0) + tie(-1, 30, 31, 31) + tie(-1, 0, 0, 30) + tie(30, 0, 31, 30)
+    path = write_gds(tmp_path, ring + [(ACTIV, 13, 13, 17, 17)])
+    values = figures(run(path))
+    assert values["lub_worst_um"] == pytest.approx(15.0, abs=TOLERANCE)
+
+
+def test_latchup_violation_found(tmp_path):
+    path = write_gds(tmp_path, tie(0, 0, 1, 1) + [(ACTIV, 20, 0, 25, 1)])
+    values = figures(run(path))
+    assert values["lub_worst_um"] == pytest.approx(24.0, abs=TOLERANCE)
+    assert values["lub_margin_um"] == pytest.approx(-4.0, abs=TOLERANCE)
+
+
+def test_latchup_ignores_nplus_in_a_well(tmp_path):
+    path = write_gds(tmp_path, tie(0, 0, 1, 1) + [(ACTIV, 40, 0, 41, 1), (NWELL, 39, -1, 42, 2)])
+    result = run(path)
+    values = figures(result)
+    assert "lub_worst_um" not in values and "lub_margin_um" not in values
+    assert "lub: no N+ active outside an n-well" in result.stdout
+
+
+def test_latchup_without_any_tie(tmp_path):
+    path = write_gds(tmp_path, [(ACTIV, 0, 0, 1, 1)])
+    result = run(path)
+    values = figures(result)
+    assert values["lub_worst_um"] == math.inf
+    assert values["lub_margin_um"] < 0
+    assert "no substrate tie" in result.stdout
+
+
+# wide-metal spacing: a wide Metal2 line between two neighbours
+
+def wide_line_between(below, above):
+    boxes = [(METAL2, 0, 0, 10, 0.8)]
+    boxes.append((METAL2, 0, -below - 0.3, 10, -below))
+    boxes.append((METAL2, 0, 0.8 + above, 10, 0.8 + above + 0.3))
+    return boxes
+
+
+@pytest.mark.parametrize("below, above", [(0.25, 0.30), (0.30, 0.25)])
+def test_wide_metal_worst_side(tmp_path, below, above):
+    path = write_gds(tmp_path, wide_line_between(below, above))
+    values = figures(run(path))
+    assert values["mne_space_um"] == pytest.approx(0.25, abs=1e-6)
+    assert values["mne_margin_um"] == pytest.approx(0.01, abs=1e-6)
+
+
+def test_wide_metal_violation_found(tmp_path):
+    # 0.22 um passes M2.b (0.21) and breaks M2.e (0.24)
+    path = write_gds(tmp_path, wide_line_between(0.5, 0.22))
+    values = figures(run(path))
+    assert values["mne_margin_um"] == pytest.approx(-0.02, abs=1e-6)
+
+
+def test_wide_metal_short_run_does_not_qualify(tmp_path):
+    path = write_gds(tmp_path, [(METAL2, 0, 0, 10, 0.8), (METAL2, 2, 1.02, 2.9, 1.5)])
+    result = run(path)
+    assert "mne_margin_um" not in figures(result)
+    assert "mne: no Metal2/Metal3/Metal4/Metal5 line wider than 0.39 um" in result.stdout
+
+
+def test_narrow_metal1_does_not_qualify(tmp_path):
+    path = write_gds(tmp_path, [(METAL1, 0, 0, 10, 0.3), (METAL1, 0, 0.5, 10, 0.8)])
+    result = run(path)
+    assert "m1e_margin_um" not in figures(result)
+    assert "m1e: no Metal1 line" in result.stdout
+
+
+def test_wide_metal1(tmp_path):
+    path = write_gds(tmp_path, [(METAL1, 0, 0, 10, 0.4), (METAL1, 0, 0.6, 10, 0.76)])
+    values = figures(run(path))
+    assert values["m1e_margin_um"] == pytest.approx(-0.02, abs=1e-6)
+
+
+# bad input
+
+def test_missing_gds_fails(tmp_path):
+    assert_fails(run(tmp_path / "none.gds"))
+
+
+def test_garbled_gds_fails(tmp_path):
+    path = tmp_path / "garbled.gds"
+    path.write_bytes(bytes(range(256)) * 8)
+    assert_fails(run(path))
+
+
+def test_unknown_top_cell_fails(tmp_path):
+    path = write_gds(tmp_path, tie(0, 0, 1, 1))
+    assert_fails(run(path, "--top", "nosuch"))
+
+
+def test_several_cells_are_named(tmp_path):
+    first = write_gds(tmp_path, tie(0, 0, 1, 1) + [(ACTIV, 9, 0, 10, 1)], name="first")
+    second = write_gds(tmp_path, tie(0, 0, 1, 1) + [(ACTIV, 4, 0, 5, 1)], name="second")
+    values = figures(run(first, second))
+    assert values["first_lub_worst_um"] == pytest.approx(9.0, abs=TOLERANCE)
+    assert values["second_lub_worst_um"] == pytest.approx(4.0, abs=TOLERANCE)
+
+
+# cells chosen by the sign-off netlist
+
+def test_netlist_picks_its_drawn_cells(tmp_path):
+    write_gds(tmp_path, tie(0, 0, 1, 1) + [(ACTIV, 9, 0, 10, 1)], name="drawn")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt bias PB VDD VSS\n.ends\n.subckt drawn A B\n.ends\n")
+    values = figures(run("--netlist", netlist, "--layouts", tmp_path))
+    assert values == {"lub_worst_um": pytest.approx(9.0, abs=TOLERANCE),
+                      "lub_margin_um": pytest.approx(11.0, abs=TOLERANCE)}
+
+
+def test_netlist_with_no_drawn_cell_fails(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt bias PB VDD VSS\n.ends\n")
+    assert_fails(run("--netlist", netlist, "--layouts", tmp_path))
+    assert_fails(run("--netlist", tmp_path / "none.spice", "--layouts", tmp_path))
