@@ -52,8 +52,11 @@ def new_layout(top_name):
 
 
 def pcell(layout, name, **params):
-    """One kit PCell variant. Call one at a time, never from parallel workers."""
-    cell = layout.create_cell(name, "SG13_dev", {k: str(v) for k, v in params.items()})
+    """One kit PCell variant. Call one at a time, never from parallel workers.
+
+    Sizes go in as the kit writes them ("10u"); via_stack wants its counts as integers.
+    """
+    cell = layout.create_cell(name, "SG13_dev", dict(params))
     if cell is None:
         raise RuntimeError(f"the kit has no PCell {name}")
     return cell
