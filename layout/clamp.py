@@ -1,0 +1,422 @@
+"""Drawn RC-triggered rail clamp."""
+
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "scripts"))
+
+import klayout.db as db  # noqa: E402
+
+import kit  # noqa: E402
+from path_resistance import cuts_ohm, series, strap_ohm, write_figures  # noqa: E402
+
+# big device: 560 units of w=10u ng=2, ten rows of 56
+UNITS_PER_ROW = 56
+ROWS = 10
+ROW_PITCH = 7.3
+ACTIVE_Y = 1.3
+FINGER = 5.0
+
+# S/D strip pitch and gate centre for l=0.45u (NMOS) and l=0.4u (PMOS)
+NMOS = (0.83, 0.565)
+PMOS = (0.78, 0.54)
+
+# cut sizes and pitches (um)
+VIA = 0.19
+VIA_PITCH_LINE = 0.41
+VIA_PITCH_ARRAY = 0.48
+TOPVIA1, TOPVIA1_PITCH = 0.42, 0.84
+TOPVIA2, TOPVIA2_PITCH = 0.9, 1.96
+
+# power stripes over the array on Metal5, TopMetal1 and TopMetal2
+STRIPES = 6
+STRIPE = 9.5
+BAR = 10.0
+
+# capacitor halves: MIM.g allows 5625 um2, so each 81.6 um square is two halves in parallel
+CAP_W, CAP_L = 40.8, 81.6
+MIM_SPACE = 0.6
+PAIR = 2 * CAP_W + MIM_SPACE
+
+# timer: 14 straight rppd segments of 27.5 um in series
+TIMER_SEGMENTS = 14
+TIMER_PITCH = 2.0
+
+counts = {}
+
+
+def snap(value):
+    """Round to the 5 nm drawing grid."""
+    return round(value / 0.005) * 0.005
+
+
+def cuts(top, name, x1, y1, x2, y2, size, pitch, net=None):
+    """Fill a rectangle with a grid of cuts, centred, and count them for the net."""
+    columns = int((x2 - x1 - size) // pitch) + 1
+    rows = int((y2 - y1 - size) // pitch) + 1
+    if columns < 1 or rows < 1:
+        return 0
+    x0 = snap((x1 + x2 - (columns - 1) * pitch - size) / 2)
+    y0 = snap((y1 + y2 - (rows - 1) * pitch - size) / 2)
+    for i in range(columns):
+        for j in range(rows):
+            x, y = x0 + i * pitch, y0 + j * pitch
+            kit.box(top, name, x, y, x + size, y + size)
+    if net:
+        counts[(name, net)] = counts.get((name, net), 0) + columns * rows
+    return columns * rows
+
+
+def count(name, net, number):
+    counts[(name, net)] = counts.get((name, net), 0) + number
+
+
+def mos_row(top, cell, x, y, units, fingers, finger, style, source_down=None, net=None):
+    """Units side by side sharing their outer source strips, with Metal2 source and drain bands.
+
+    Sources are the even strips. Returns the row's width and the y spans of its bands.
+    """
+    pitch, gate_centre = style
+    for index in range(units):
+        kit.place(top, cell, x + index * fingers * pitch, y)
+    strips = units * fingers + 1
+    width = (strips - 1) * pitch + 0.3
+    split = finger / 2
+    source_band = (y, y + split - 0.2)
+    drain_band = (y + split + 0.1, y + finger)
+    vias = int((split - 0.45) // VIA_PITCH_LINE) + 1
+
+    # S/D strips widened for Via1, sources in the lower half, drains in the upper half
+    for strip in range(strips):
+        sx = x + strip * pitch
+        source = strip % 2 == 0
+        bottom = source_down if source and source_down is not None else y
+        kit.box(top, "Metal1", sx + 0.005, bottom, sx + 0.295, y + finger)
+        first = y + 0.05 if source else drain_band[0] + 0.05
+        for level in range(vias):
+            vy = first + level * VIA_PITCH_LINE
+            kit.box(top, "Via1", sx + 0.05, vy, sx + 0.05 + VIA, vy + VIA)
+        if net:
+            side = net[0] if source else net[1]
+            count("Cont", side, int((finger - 0.14 - 0.16) // 0.34) + 1)
+            count("Via1", side, vias)
+
+    # gate bar with its contacts
+    kit.box(top, "GatPoly", x + 0.34, y + finger + 0.18, x + width - 0.34, y + finger + 0.6)
+    kit.box(top, "Metal1", x + 0.3, y + finger + 0.22, x + width - 0.3, y + finger + 0.6)
+    for gate in range(units * fingers):
+        gx = x + gate * pitch + gate_centre
+        kit.box(top, "Cont", gx - 0.08, y + finger + 0.32, gx + 0.08, y + finger + 0.48)
+
+    kit.box(top, "Metal2", x, source_band[0], x + width, source_band[1])
+    kit.box(top, "Metal2", x, drain_band[0], x + width, drain_band[1])
+    return width, source_band, drain_band
+
+
+layout, top = kit.new_layout("clamp")
+unit = kit.pcell(layout, "nmosHV", w="10u", l="0.45u", ng="2")
+punit = kit.pcell(layout, "pmosHV", w="10u", l="0.4u", ng="2")
+row_width = (2 * UNITS_PER_ROW) * NMOS[0] + 0.3
+
+# floor plan
+array_x = 86.0
+array_y = 127.3
+array_top = array_y + ROWS * ROW_PITCH
+vss_bar = (87.0, 87.0 + BAR)
+vdd_bar = (array_top + 6.0, array_top + 6.0 + BAR)
+columns = (1.0, 91.65, array_x + row_width + 3.0)
+cap_rows = (1.0, 134.0, vdd_bar[1] + 3.7)
+
+# big device rows
+tie = kit.pcell(layout, "ptap1", w=f"{row_width + 0.6:.2f}u", l="0.78u")
+for row in range(ROWS + 1):
+    base = array_y + row * ROW_PITCH
+    kit.place(top, tie, array_x - 0.3, base)
+    if row == ROWS:
+        break
+    mos_row(top, unit, array_x, base + ACTIVE_Y, UNITS_PER_ROW, 2, FINGER, NMOS,
+            source_down=base + 0.5, net=("VSS", "VDD"))
+
+    # source and drain straps, stacked on Metal3 and Metal4
+    for metal, cut in (("Metal3", "Via2"), ("Metal4", "Via3")):
+        for net, y1, y2 in (("VSS", 1.3, 3.6), ("VDD", 3.9, 6.3)):
+            kit.box(top, metal, array_x, base + y1, array_x + row_width, base + y2)
+            cuts(top, cut, array_x + 0.1, base + y1 + 0.05, array_x + row_width - 0.1, base + y2 - 0.05,
+                 VIA, VIA_PITCH_ARRAY, net)
+
+kit.box(top, "ThickGateOx", array_x - 0.9, array_y - 0.6, array_x + row_width + 0.9, array_top + 1.4)
+
+# side ties close the ring
+side = kit.pcell(layout, "ptap1", w="0.78u", l=f"{array_top - array_y + 0.78:.2f}u")
+kit.place(top, side, array_x - 1.48, array_y)
+kit.place(top, side, array_x + row_width + 0.7, array_y)
+
+# gate spine on Metal2, from the driver up through every row's gate bar
+spine_x = array_x - 3.0
+kit.box(top, "Metal2", spine_x, 100.5, spine_x + 1.0, array_top)
+for row in range(ROWS):
+    base = array_y + row * ROW_PITCH
+    kit.box(top, "Metal2", spine_x, base + 6.56, array_x + 1.0, base + 6.9)
+    kit.box(top, "Via1", array_x + 0.5, base + 6.62, array_x + 0.5 + VIA, base + 6.62 + VIA)
+
+# driver: third stage under the array
+# NMOS row sits one row pitch below the array and shares its bottom tie.
+driver_base = array_y - ROW_PITCH
+kit.place(top, kit.pcell(layout, "ptap1", w=f"{array_x + row_width + 0.3 - 57.3:.2f}u", l="0.78u"),
+          57.3, driver_base)
+unit_y = driver_base + ACTIVE_Y
+xi3n_width, low_band, bg_band = mos_row(top, unit, array_x, unit_y, 8, 2, FINGER, NMOS, source_down=driver_base + 0.5)
+kit.box(top, "Metal2", array_x + xi3n_width, low_band[0], array_x + row_width, low_band[1])
+kit.box(top, "Metal2", spine_x, bg_band[0], array_x + 17.0, bg_band[1])
+for metal, cut in (("Metal3", "Via2"), ("Metal4", "Via3")):
+    kit.box(top, metal, array_x, low_band[0], array_x + row_width, low_band[1])
+    cuts(top, cut, array_x + 0.1, low_band[0] + 0.05, array_x + row_width - 0.1, low_band[1] - 0.05,
+         VIA, VIA_PITCH_ARRAY)
+
+# Metal1 posts tie the driver source band to its substrate strip
+for post in range(6):
+    px = array_x + 45.0 + post * 8.0
+    kit.box(top, "Metal1", px, driver_base + 0.2, px + 0.6, low_band[1])
+    cuts(top, "Via1", px, low_band[0] + 0.3, px + 0.6, low_band[1] - 0.3, VIA, VIA_PITCH_LINE)
+
+# bleed resistor turned along the row, BG on its left head and VSS on its right
+bleed = kit.pcell(layout, "rppd", w="0.5u", l="24u")
+bleed_x, bleed_y = array_x + 40.43, 124.6
+top.insert(db.CellInstArray(bleed.cell_index(), db.Trans(1, False, round(bleed_x * 1000), round(bleed_y * 1000))))
+left_head = bleed_x - 24.43
+kit.box(top, "Metal1", left_head - 0.1, bleed_y - 0.05, left_head + 0.4, bleed_y + 0.55)
+kit.box(top, "Via1", left_head + 0.05, bleed_y + 0.15, left_head + 0.05 + VIA, bleed_y + 0.15 + VIA)
+kit.box(top, "Metal1", bleed_x + 0.13, driver_base + 0.2, bleed_x + 0.43, bleed_y + 0.48)
+
+# n-well of the PMOS with its ntap ring
+well_x1, well_x2 = array_x - 18.0, array_x + 81.0
+well_y1, well_y2 = 100.0, 116.0
+ring_h = kit.pcell(layout, "ntap1", w=f"{well_x2 - well_x1 + 1.0:.2f}u", l="1u")
+ring_v = kit.pcell(layout, "ntap1", w="1u", l=f"{well_y2 - well_y1 - 1.0:.2f}u")
+kit.place(top, ring_h, well_x1, well_y1)
+kit.place(top, ring_h, well_x1, well_y2)
+
+# The side strips abut the long ones, because overlapping ntap1 cells leave broken contact bars.
+kit.place(top, ring_v, well_x1, well_y1 + 1.0)
+kit.place(top, ring_v, well_x2, well_y1 + 1.0)
+for ring_x in (well_x1, well_x2):
+    kit.box(top, "Metal1", ring_x + 0.08, well_y1 + 0.11, ring_x + 0.92, well_y2 + 0.89)
+kit.box(top, "NWell", well_x1 - 0.62, well_y1 - 0.62, well_x2 + 1.62, well_y2 + 1.62)
+kit.box(top, "ThickGateOx", well_x1 - 0.9, well_y1 - 0.9, well_x2 + 1.9, well_y2 + 1.9)
+kit.box(top, "ThickGateOx", 56.0, driver_base - 0.6, array_x + 15.0, array_y)
+
+# XI3P: two rows of 50 units with an ntap strip between them
+middle = kit.pcell(layout, "ntap1", w=f"{50 * 2 * PMOS[0] + 0.9:.2f}u", l="1u")
+kit.place(top, middle, array_x - 0.3, well_y1 + 8.0)
+xi3p_rows = []
+for row in range(2):
+    py = well_y1 + 1.8 + row * 8.0
+    width, source_band, drain_band = mos_row(top, punit, array_x, py, 50, 2, FINGER, PMOS,
+                                             source_down=py - 1.4)
+    xi3p_rows.append((py, source_band, drain_band))
+    kit.box(top, "Metal2", spine_x, drain_band[0], array_x, drain_band[1])
+    for metal, cut in (("Metal3", "Via2"), ("Metal4", "Via3")):
+        kit.box(top, metal, array_x, source_band[0], array_x + width, source_band[1])
+        cuts(top, cut, array_x + 0.1, source_band[0] + 0.05, array_x + width - 0.1, source_band[1] - 0.05,
+             VIA, VIA_PITCH_ARRAY)
+
+# driver: first and second stage left of the spine
+xi1p = kit.pcell(layout, "pmosHV", w="8u", l="0.4u", ng="2")
+xi2p = kit.pcell(layout, "pmosHV", w="40u", l="0.4u", ng="4")
+xi1n = kit.pcell(layout, "nmosHV", w="40u", l="0.45u", ng="4")
+py = well_y1 + 1.8
+_, _, xi1p_drain = mos_row(top, xi1p, array_x - 15.5, py, 1, 2, 4.0, PMOS, source_down=py - 1.4)
+_, _, xi2p_drain = mos_row(top, xi2p, array_x - 12.0, py, 1, 4, 10.0, PMOS, source_down=py - 1.4)
+_, _, n1_band = mos_row(top, xi1n, array_x - 28.0, unit_y, 1, 4, 10.0, NMOS, source_down=driver_base + 0.5)
+xi2n_width, _, n2_band = mos_row(top, unit, array_x - 20.5, unit_y, 8, 2, FINGER, NMOS,
+                                 source_down=driver_base + 0.5)
+kit.box(top, "ThickGateOx", array_x - 28.9, unit_y + 5.0, array_x - 23.4, unit_y + 11.1)
+
+# VDD to the first two stages and the timer on Metal4
+vdd_strap = xi3p_rows[0][1]
+kit.box(top, "Metal4", 2.0, vdd_strap[0], array_x, vdd_strap[1])
+via_m1_m4 = kit.pcell(layout, "via_stack", b_layer="Metal1", t_layer="Metal4", vn_columns=2, vn_rows=2)
+via_m2_m4 = kit.pcell(layout, "via_stack", b_layer="Metal2", t_layer="Metal4", vn_columns=2, vn_rows=2)
+via_m2_m3 = kit.pcell(layout, "via_stack", b_layer="Metal2", t_layer="Metal3", vn_columns=1, vn_rows=1)
+via_m1_m2 = kit.pcell(layout, "via_stack", b_layer="Metal1", t_layer="Metal2", vn_columns=1, vn_rows=1)
+for sx in (array_x - 15.5, array_x - 12.0 + 0.78 * 2):
+    kit.place(top, via_m2_m4, sx + 0.5, py + 0.95)
+
+# N2: XI2N and XI2P drains to every XI3 gate bar, on a Metal3 line
+n2_x = array_x - 5.5
+kit.box(top, "Metal3", n2_x - 0.3, py + 5.0, n2_x + 0.3, unit_y + FINGER + 0.6)
+kit.box(top, "Metal2", array_x - 20.5 + xi2n_width, n2_band[0], n2_x + 0.6, n2_band[1])
+kit.box(top, "Metal2", n2_x - 0.35, n2_band[0], n2_x + 0.35, unit_y + FINGER + 0.72)
+kit.place(top, via_m2_m3, n2_x, n2_band[0] + 0.6)
+for gate_y in [row[0] for row in xi3p_rows] + [unit_y]:
+    kit.box(top, "Metal1", n2_x - 0.35, gate_y + FINGER + 0.22, array_x + 0.5, gate_y + FINGER + 0.6)
+    kit.place(top, via_m1_m2, n2_x, gate_y + FINGER + 0.41)
+    kit.place(top, via_m2_m3, n2_x, gate_y + FINGER + 0.41)
+    kit.box(top, "Metal2", n2_x - 0.35, gate_y + FINGER + 0.1, n2_x + 0.35, gate_y + FINGER + 0.72)
+kit.box(top, "Metal2", array_x - 12.0 + 3.42, xi2p_drain[0], n2_x + 0.6, xi2p_drain[1])
+kit.place(top, via_m2_m3, n2_x, xi2p_drain[0] + 1.0)
+
+# N1: XI1N and XI1P drains to the second stage gates
+n1_x = array_x - 22.5
+kit.box(top, "Metal3", n1_x - 0.3, xi1p_drain[0], n1_x + 0.3, unit_y + FINGER + 0.6)
+kit.box(top, "Metal2", n1_x - 0.35, xi1p_drain[0], array_x - 15.5, xi1p_drain[1])
+kit.place(top, via_m2_m3, n1_x, xi1p_drain[0] + 0.6)
+kit.box(top, "Metal2", array_x - 28.0 + 3.62, n1_band[0], n1_x + 0.35, n1_band[1])
+for gate_x, gate_y in ((array_x - 20.5, unit_y + FINGER), (array_x - 12.0, py + 10.0)):
+    kit.box(top, "Metal2", n1_x - 0.35, gate_y + 0.26, gate_x + 0.8, gate_y + 0.6)
+    kit.box(top, "Via1", gate_x + 0.45, gate_y + 0.32, gate_x + 0.45 + VIA, gate_y + 0.32 + VIA)
+kit.place(top, via_m2_m3, n1_x, py + 10.43)
+kit.place(top, via_m2_m3, n1_x, unit_y + FINGER + 0.43)
+
+# timer: segments joined alternately at top and bottom
+segment = kit.pcell(layout, "rppd", w="0.5u", l=f"{385 / TIMER_SEGMENTS:.2f}u")
+timer_x, timer_y = 3.0, 101.0
+length = 385 / TIMER_SEGMENTS
+for index in range(TIMER_SEGMENTS):
+    kit.place(top, segment, timer_x + index * TIMER_PITCH, timer_y)
+for index in range(TIMER_SEGMENTS - 1):
+    x1 = timer_x + index * TIMER_PITCH
+    if index % 2 == 0:
+        kit.box(top, "Metal1", x1 + 0.02, timer_y + length + 0.13, x1 + TIMER_PITCH + 0.48, timer_y + length + 0.43)
+    else:
+        kit.box(top, "Metal1", x1 + 0.02, timer_y - 0.43, x1 + TIMER_PITCH + 0.48, timer_y - 0.13)
+
+# VDD end drops from Metal4, the RC end runs right on Metal2
+kit.box(top, "Metal1", timer_x - 0.1, 99.5, timer_x + 0.6, timer_y - 0.13)
+kit.place(top, via_m1_m4, timer_x + 0.25, 99.9)
+kit.box(top, "Metal4", timer_x - 0.1, 99.5, timer_x + 0.6, vdd_strap[1])
+rc_end = timer_x + (TIMER_SEGMENTS - 1) * TIMER_PITCH
+rc_x = array_x - 31.0
+kit.box(top, "Metal1", rc_end + 0.02, timer_y - 0.9, rc_end + 0.48, timer_y - 0.13)
+kit.place(top, via_m1_m2, rc_end + 0.25, timer_y - 0.6)
+kit.box(top, "Metal2", rc_end - 0.1, timer_y - 0.91, rc_x + 0.35, timer_y - 0.29)
+kit.place(top, via_m2_m3, rc_x, timer_y - 0.6)
+kit.box(top, "Metal3", rc_x - 0.3, timer_y - 0.9, rc_x + 0.3, 132.0)
+
+# RC to both first-stage gates
+for gate_x, gate_y in ((array_x - 28.0, unit_y + 10.0), (array_x - 15.5, py + 4.0)):
+    kit.box(top, "Metal2", rc_x - 0.35, gate_y + 0.26, gate_x + 0.8, gate_y + 0.6)
+    kit.box(top, "Via1", gate_x + 0.45, gate_y + 0.32, gate_x + 0.45 + VIA, gate_y + 0.32 + VIA)
+    kit.place(top, via_m2_m3, rc_x, gate_y + 0.43)
+
+# Metal5, TopMetal1 and TopMetal2 stripes, VDD and VSS in turn
+stripe_space = snap((row_width - STRIPES * STRIPE) / (STRIPES - 1))
+span = row_width
+stripe_x = array_x
+metals = (("Metal5", None), ("TopMetal1", ("TopVia1", TOPVIA1, TOPVIA1_PITCH, 0.42)),
+          ("TopMetal2", ("TopVia2", TOPVIA2, TOPVIA2_PITCH, 0.5)))
+for number in range(STRIPES):
+    net = "VDD" if number % 2 == 0 else "VSS"
+    x1 = stripe_x + number * (STRIPE + stripe_space)
+    x2 = x1 + STRIPE
+    y1, y2 = (well_y1 + 1.0, vdd_bar[0]) if net == "VDD" else (vss_bar[1], array_top - 3.6)
+    for metal, cut in metals:
+        kit.box(top, metal, x1, y1, x2, y2)
+        if cut:
+            name, size, pitch, margin = cut
+            cuts(top, name, x1 + margin, y1 + margin, x2 - margin, y2 - margin, size, pitch, net)
+
+    # Via4 where a stripe crosses its own net's straps
+    for row in range(ROWS):
+        base = array_y + row * ROW_PITCH
+        low, high = (3.9, 6.3) if net == "VDD" else (1.3, 3.6)
+        cuts(top, "Via4", x1 + 0.05, base + low + 0.05, x2 - 0.05, base + high - 0.05, VIA, VIA_PITCH_ARRAY, net)
+    bands = [row[1] for row in xi3p_rows] if net == "VDD" else [low_band]
+    for band in bands:
+        cuts(top, "Via4", x1 + 0.05, band[0] + 0.05, x2 - 0.05, band[1] - 0.05, VIA, VIA_PITCH_ARRAY)
+
+# bars, VSS reaching across on Metal5 to the side capacitors
+for y1, y2 in (vdd_bar, vss_bar):
+    for metal, cut in metals:
+        kit.box(top, metal, stripe_x, y1, stripe_x + span, y2)
+kit.box(top, "Metal5", 0.4, vss_bar[0], columns[2] + PAIR + 0.6, vss_bar[1])
+
+# MIM capacitors, each as two halves
+half = kit.pcell(layout, "cmim", w=f"{CAP_W}u", l=f"{CAP_L}u")
+slots = {"CD1": (0, 2), "CD2": (1, 2), "CD3": (2, 2), "CT": (0, 1), "CD5": (2, 1),
+         "CD4": (0, 0), "CK": (1, 0), "CD6": (2, 0)}
+origin = {}
+for name, (column, row) in slots.items():
+    x, y = columns[column], cap_rows[row]
+    origin[name] = (x, y)
+    kit.place(top, half, x, y)
+    kit.place(top, half, x + CAP_W + MIM_SPACE, y)
+
+    # The halves' own TopMetal1 plates sit closer than TM1.b allows, so one plate covers both.
+    kit.box(top, "TopMetal1", x + CAP_W - 1.0, y + 0.48, x + CAP_W + MIM_SPACE + 1.0, y + CAP_L - 0.48)
+
+
+def bridge(metal, first, second):
+    (x1, y1), (x2, y2) = origin[first], origin[second]
+    if y1 == y2:
+        low, high = sorted((x1, x2))
+        kit.box(top, metal, low + PAIR - 10, y1 + 30, high + 10, y1 + 50)
+    else:
+        low, high = sorted((y1, y2))
+        kit.box(top, metal, x1 + 30, low + CAP_L - 10, x1 + 50, high + 10)
+
+
+# top plates on VDD, bottom plates on VSS; CT's top plate is RC and CK's bottom plate is BG
+for first, second in (("CD1", "CD2"), ("CD2", "CD3"), ("CD3", "CD5"), ("CD5", "CD6"), ("CD6", "CK"), ("CK", "CD4")):
+    bridge("TopMetal1", first, second)
+for first, second in (("CD1", "CD2"), ("CD2", "CD3"), ("CD1", "CT"), ("CD3", "CD5"), ("CD5", "CD6")):
+    bridge("Metal5", first, second)
+x, y = origin["CD2"]
+kit.box(top, "TopMetal1", x + 30, vdd_bar[1] - 1.0, x + 50, y + 10)
+x, y = origin["CD5"]
+kit.box(top, "TopMetal1", stripe_x + span - 1.0, vdd_bar[0] + 1.0, x + 10, vdd_bar[1] - 1.0)
+for name in ("CD4", "CD6"):
+    x, y = origin[name]
+    kit.box(top, "Metal5", x + 30, y + CAP_L - 10, x + 50, vss_bar[1])
+
+# RC from the timer up to CT's top plate
+via_m3_tm1 = kit.pcell(layout, "via_stack", b_layer="Metal3", t_layer="TopMetal1", vn_columns=2, vn_rows=2,
+                       vt1_columns=1, vt1_rows=1)
+x, y = origin["CT"]
+kit.place(top, via_m3_tm1, rc_x, 130.0)
+kit.box(top, "Metal3", rc_x - 0.3, 129.0, rc_x + 0.3, 131.0)
+kit.box(top, "TopMetal1", rc_x - 1.0, 129.0, rc_x + 1.0, y + 10.0)
+
+# BG from CK's bottom plate to the foot of the spine
+via_m3_m5 = kit.pcell(layout, "via_stack", b_layer="Metal3", t_layer="Metal5", vn_columns=4, vn_rows=4)
+x, y = origin["CK"]
+kit.box(top, "Metal5", x - 6.4, y + 55.0, x + 1.0, y + 75.0)
+kit.place(top, via_m3_m5, x - 3.4, y + 65.0)
+kit.box(top, "Metal3", x - 4.2, y + 64.0, x - 2.6, 101.5)
+kit.box(top, "Metal3", spine_x, 100.5, x - 2.6, 101.5)
+cuts(top, "Via2", spine_x + 0.05, 100.55, spine_x + 0.95, 101.45, VIA, VIA_PITCH_ARRAY)
+
+# ports
+kit.label(top, "TopMetal2", "VDD", stripe_x + span / 2, sum(vdd_bar) / 2, 2.0)
+kit.label(top, "TopMetal2", "VSS", stripe_x + span / 2, sum(vss_bar) / 2, 2.0)
+
+kit.write(layout, top)
+
+# discharge path, one net after the other
+lateral_rows = ROWS * STRIPES  # strap runs between stripes, both sides of each stripe
+array_length = array_top - array_y
+gaps = {"VDD": vdd_bar[0] - array_top, "VSS": array_y - vss_bar[1]}
+figures, full_length = {}, {}
+for net in ("VDD", "VSS"):
+    parts = [cuts_ohm("Cont", counts[("Cont", net)]), cuts_ohm("Via1", counts[("Via1", net)])]
+    parts += [cuts_ohm(cut, counts[(cut, net)]) for cut in ("Via2", "Via3", "Via4", "TopVia1", "TopVia2")]
+
+    # M1 strips over half a finger, then the stacked straps to the nearest stripe
+    parts.append(strap_ohm("Metal1", FINGER / 2, 0.29, parallel=ROWS * (UNITS_PER_ROW + (net == "VSS"))))
+    reach = STRIPE + stripe_space
+    straps = [strap_ohm(metal, reach, 2.3, parallel=lateral_rows) for metal in ("Metal2", "Metal3", "Metal4")]
+    parts.append(1 / sum(1 / value for value in straps))
+
+    def stripes_ohm(length):
+        layers = [strap_ohm(metal, length, STRIPE, parallel=STRIPES // 2) for metal in ("Metal5", "TopMetal1", "TopMetal2")]
+        return 1 / sum(1 / value for value in layers)
+
+    # The farthest row sees the gap to its bar at the whole current, then half the array under an even feed.
+    figures[f"{net.lower()}_side_ohm"] = series(*parts, stripes_ohm(gaps[net] + array_length / 2))
+    full_length[net] = series(*parts, stripes_ohm(gaps[net] + array_length))
+figures["vdd_to_vss_ohm"] = figures["vdd_side_ohm"] + figures["vss_side_ohm"]
+for name, value in figures.items():
+    print(f"{name} = {value:.4f}")
+print(f"vdd_to_vss_full_length_ohm = {full_length['VDD'] + full_length['VSS']:.4f}")
+write_figures(os.path.join(kit.ROOT, "build", "gds", "clamp.path"), figures)
