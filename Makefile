@@ -35,7 +35,7 @@ build/gds/%.gds: layout/%.py layout/kit.py scripts/path_resistance.py
 extracted: $(DRAWN:%=build/merged/%.spice)
 
 build/merged/%.spice: build/gds/%.gds circuits/%.sp scripts/merge_units.py signoff/%.toml | setup
-	signoff extract signoff/$*.toml $*
+	signoff extract -D merged= signoff/$*.toml $*
 	mkdir -p build/merged
 	$(PYTHON) scripts/merge_units.py build/extracted/$*.spice --schematic circuits/$*.sp --cell $* -o $@
 

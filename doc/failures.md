@@ -10,6 +10,8 @@ Each entry is a failure met while the first cut was built, with its cause and th
 
 **Speed-ups that broke something else.** A balanced inverter 1 brought the ramp failure back (3.3 mA). A diode level shift in inverter 1 slowed the trigger (ND lv 5.0 to 5.5 V). A hold capacitor on N2 made the ramp fail again, because N2 could no longer follow VDD. We kept a 10 pF kick capacitor from VDD to the big gate, which lifts it on a zap edge before the unpowered chain can act and moves it by only 20 mV on a 10 us ramp, and raised the decoupler from 40 to 60 pF (0.2 nC at 3.3 V needs at least 56 pF). ND lv went from 4.5 to 3.1 V.
 
+**Clamp voltage over budget at slow and hot.** The clamp's own row (2.5 V across the rails at 1.33 A) read 2.51 V at slow_1p08V_105C on the schematic with 5 mm of big device. The device went to 5.6 mm (560 units), for 2.37 V there, which also lowers the PS hv figure from 7.04 to 6.91 V.
+
 ## Pad network
 
 **D1 split into wider fingers.** D1 as w=20u ng=4 (same total width) drops 0.7 V (nmos) and 1.3 V (pmos) more than w=10u ng=2 at ss and 105 C, and put PS hv at 8.24 V. D1 went back to two 5 um fingers a unit. Note that the split into m copies does not matter in the models, but the split into fingers does.
@@ -41,3 +43,31 @@ Each entry is a failure met while the first cut was built, with its cause and th
 **Operating point on a capacitor-only node.** A block deck with OUT held only by capacitors failed its operating point, and gmin stepping left OUT at VDD. The node got a DC path, and idle levels now come from settled transients.
 
 **Deck starting with a model line.** ngspice reads the first line as the title, so a deck whose first line was a `.lib` silently lost its models. Every deck now starts with a title line.
+
+## Layout
+
+These were met while the four cells were drawn. Each was found by the kit's DRC deck, by LVS or by our own checks, and the fix is in the cell's script.
+
+**Via fields that collide at a seam (pad_primary).** The cut arrays of a stripe and of the PAD strap or rail spine were centred separately and overlapped where the two metals abut, giving 704 errors each of V2.b, V3.b and V4.b. Cut arrays now stop 0.3 um short of every seam.
+
+**DRC that never finished (pad_primary).** The maximal deck in flat mode ran for more than 15 minutes on the first pad_primary, because its V*.b1 check (0.29 um spacing inside arrays larger than 3 by 3) grows with the square of the field size. Vias are now placed in columns of three with a 0.32 um gap, and the cell checks in about 20 s.
+
+**Notches at ring corners (every cell with a ring).** ptap1 and ntap1 stop their Metal1 short of their ends, so a side tap meeting an end tap leaves a 0.12 to 0.16 um notch (M1.b). A Metal1 frame or bar now covers each ring. Abutted taps also put their contact grids 0.165 um apart (Cnt.b) and left a 0.24 um pSD notch (pSD.b), so side taps now stop 0.4 um short of the end taps.
+
+**N-well too tight around a thick-oxide tap (clamp).** An ntap inside ThickGateOx needs 0.62 um of NWell around it, and the PCell draws 0.24 um (NW.e1). The well is drawn 0.62 um beyond the ring.
+
+**Off-grid stripes (clamp).** A stripe pitch of (93.26 - 57) / 5 = 7.252 um put about 40,000 shapes on Metal5, the top metals and their vias off the 5 nm grid. Pitches and cut grids are now rounded to the grid.
+
+**MIM too large for one device (clamp).** An 81.6 um square cap_cmim is 6659 um2, over the 5625 um2 that MIM.g allows. Each is drawn as two 40.8 by 81.6 um halves, which LVS adds by area, under one TopMetal1 plate (two plates 1.08 um apart broke TM1.b).
+
+**Small metal pads and overlapping stacks (clamp, input pair).** Single-cut via stacks and gate contacts left Metal1, Metal2 and Metal3 pads under the minimum area (M1.d, M2.d, M3.d), and two stacks on N1 overlapped (V2.b). Gate contacts got a 0.46 by 0.21 um Metal1 pad, via stacks a Metal2 patch or a 2 by 2 stack, and one stack now serves both connections on N1.
+
+**Terminals at the wrong ends (pad_secondary).** With an even segment count both free ends of the rsil PCell are at its bottom. The ports were first taken at the top, which shorted two segments and left LVS with three resistors. The terminals now sit at the bottom ends.
+
+**via_stack refused its counts as text.** The shared PCell helper turned every parameter into a string, and the kit's via_stack compares its counts with integers. The helper now passes parameters as given.
+
+**A tie block that other code needed (pad_primary).** The D1n tie ring first defined coordinates that later code used, so a copy without the ties would not run. The coordinates moved into the floor plan, so the ties are one block that can be left out on its own.
+
+**A wide-metal check that saw nothing (rule script).** KLayout's shielded separation check returned no pair when the wide part of a line lay on its own line, so our Mn.e measurement first found nothing. Shielding is off in our check. The kit's own deck builds Mn.e the same way, and on a scratch layout of two Metal2 lines 0.8 um wide and 10 um long at 0.22 um it reported nothing, while our script reports -0.02 um. The kit's M3.b was found on the same layout, so the deck itself ran.
+
+**Half a row missed (input pair bench).** Values made with `let` before the second `op` were lost when the second `op` opened a new plot. They are carried across with `set` as in the padcap bench.
