@@ -12,6 +12,7 @@ import re
 import sys
 
 MOS_MODELS = {"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos"}
+RESISTOR_MODELS = {"rsil", "rppd", "rhigh"}
 SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
 NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?[a-z]*$")
 TOLERANCE = 0.01
@@ -101,6 +102,42 @@ def mos_width(params):
     return value(params["w"]) * value(params.get("m", "1"))
 
 
+def series_chains(resistors, fixed):
+    """Chains of resistor segments joined at nodes that nothing else touches.
+
+    resistors: (nets, model, params, line); fixed: nets that must stay (ports and
+    every other device's terminals). Returns (ends, segments, inner nodes in order).
+    """
+    ends_at = collections.defaultdict(list)
+    for index, (nets, *_) in enumerate(resistors):
+        for net in nets[:2]:
+            ends_at[net].append(index)
+    inner = {net for net, found in ends_at.items() if len(found) == 2 and net not in fixed}
+
+    chains = []
+    used = set()
+    for start, found in ends_at.items():
+        if start in inner:
+            continue
+        for first in found:
+            if first in used:
+                continue
+            segments, nodes, node, index = [], [], start, first
+            while True:
+                used.add(index)
+                segments.append(index)
+                a, b = resistors[index][0][:2]
+                node = b if a == node else a
+                if node not in inner:
+                    break
+                nodes.append(node)
+                index = next(other for other in ends_at[node] if other != index)
+            chains.append(((start, node), segments, nodes))
+    if len(used) != len(resistors):
+        raise NetlistError("a ring of resistor segments with no end")
+    return chains
+
+
 def merge(schematic_text, extracted_text, cell):
     _, schematic_ports, schematic_body = subcircuit(schematic_text, cell)
     name, ports, body = subcircuit(extracted_text, cell)
@@ -109,10 +146,14 @@ def merge(schematic_text, extracted_text, cell):
 
     # schematic units by terminal class
     wanted = collections.OrderedDict()
+    schematic_resistors = []
     for line in schematic_body:
         if line[0].lower() != "x":
             continue
         label, nets, model, params = device(line)
+        if model in RESISTOR_MODELS:
+            schematic_resistors.append((label, nets, model, params))
+            continue
         if model not in MOS_MODELS:
             continue
         if len(nets) != 4:
@@ -122,6 +163,7 @@ def merge(schematic_text, extracted_text, cell):
     # extracted fingers by the same classes
     drawn = collections.defaultdict(float)
     others = []
+    resistors = []
     capacitors = []
     dummies = 0
     for line in body:
@@ -142,6 +184,10 @@ def merge(schematic_text, extracted_text, cell):
                     dummies += 1
                     continue
                 drawn[mos_key(nets, model, params)] += mos_width(params)
+            elif model in RESISTOR_MODELS:
+                if len(nets) != 3 or "w" not in params or "l" not in params:
+                    raise NetlistError(f"extracted resistor {label} is incomplete: {line!r}")
+                resistors.append((nets, model, params, line))
             else:
                 others.append((nets, line))
         elif kind in "rd":
@@ -158,8 +204,61 @@ def merge(schematic_text, extracted_text, cell):
                 f"drawn {drawn.get(key, 0) * 1e6:.4g} um, schematic {schematic_width * 1e6:.4g} um"
             )
 
+    # resistor segments in series back into the schematic's resistors; a node inside a
+    # chain hands its capacitors to the nearer end, half to each when in the middle
+    fixed = {p.lower() for p in ports}
+    for nets, _ in others:
+        fixed.update(nets)
+    for units in wanted.values():
+        for _, nets, _, _ in units:
+            fixed.update(nets)
+    for nets, *_ in resistors:
+        fixed.add(nets[2])
+    moved = {}
+    kept_resistors = []
+    merged_resistors = []
+    for (first, last), segments, nodes in series_chains(resistors, fixed):
+        parts = [resistors[index] for index in segments]
+        model = parts[0][1]
+        width = value(parts[0][2]["w"])
+        body = parts[0][0][2]
+        if any(p[1] != model or abs(value(p[2]["w"]) - width) > 1e-9 or p[0][2] != body for p in parts):
+            kept_resistors.extend(parts)
+            continue
+        length = sum(value(p[2]["l"]) for p in parts)
+        match = None
+        for unit in schematic_resistors:
+            label, nets, unit_model, params = unit
+            if unit_model == model and {nets[0], nets[1]} == {first, last} and nets[2] == body \
+                    and abs(value(params["w"]) - width) <= TOLERANCE * width:
+                match = unit
+        if match is None:
+            kept_resistors.extend(parts)
+            continue
+        label, nets, unit_model, params = match
+        if abs(value(params["l"]) - length) > TOLERANCE * value(params["l"]):
+            raise NetlistError(f"{label}: drawn l {length * 1e6:.4g} um in {len(parts)} segments, "
+                               f"schematic {value(params['l']) * 1e6:.4g} um")
+        schematic_resistors.remove(match)
+        merged_resistors.append(match)
+        count = len(parts)
+        for position, node in enumerate(nodes, 1):
+            if 2 * position < count:
+                moved[node] = [(first, 1.0)]
+            elif 2 * position > count:
+                moved[node] = [(last, 1.0)]
+            else:
+                moved[node] = [(first, 0.5), (last, 0.5)]
+
     out = [f"* generated by scripts/merge_units.py from Magic's extraction of {name}", f".subckt {name} {' '.join(ports)}"]
     live = {p.lower() for p in ports}
+    for label, nets, model, params in merged_resistors:
+        keep = " ".join(f"{k}={v}" for k, v in params.items())
+        out.append(f"{label} {' '.join(nets)} {model} {keep}")
+        live.update(nets)
+    for nets, _, _, line in kept_resistors:
+        out.append(line)
+        live.update(nets)
     for units in wanted.values():
         for label, nets, model, params in units:
             keep = " ".join(f"{k}={v}" for k, v in params.items())
@@ -171,14 +270,23 @@ def merge(schematic_text, extracted_text, cell):
 
     kept = dropped = 0.0
     for first, second, line in capacitors:
-        farads = value(line.split()[3])
-        if first in live and second in live:
-            out.append(line)
-            kept += farads
-        else:
-            dropped += farads
+        words = line.split()
+        farads = value(words[3])
+        for one, one_share in moved.get(first, [(first, 1.0)]):
+            for two, two_share in moved.get(second, [(second, 1.0)]):
+                share = farads * one_share * two_share
+                if one == two or one not in live or two not in live:
+                    dropped += share
+                elif (one, two) == (first, second):
+                    out.append(line)
+                    kept += share
+                else:
+                    suffix = f"_{len(out)}"
+                    out.append(f"{words[0]}{suffix} {one} {two} {share:.6g}")
+                    kept += share
     out.append(".ends")
-    summary = {"units": sum(len(u) for u in wanted.values()), "fingers_merged": len(drawn), "dummies": dummies,
+    summary = {"units": sum(len(u) for u in wanted.values()) + len(merged_resistors),
+               "fingers_merged": len(drawn), "dummies": dummies,
                "kept_ff": kept * 1e15, "dropped_ff": dropped * 1e15}
     return "\n".join(out) + "\n", summary
 

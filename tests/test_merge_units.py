@@ -20,12 +20,52 @@ def test_fingers_merge_into_the_schematic_unit():
     netlist, summary = mu.merge(read("merge_schematic.sp"), read("merge_extracted.spice"), "pair_test")
     lines = netlist.splitlines()
     assert "XD1 pad vss vss vss sg13_hv_nmos w=10u l=0.45u ng=2 m=2" in lines
-    assert "X5 PAD MID VSS rsil w=2u l=20u" in lines
+    assert "XR1 pad mid vss rsil w=2u l=20u" in lines
     assert not any(line.startswith(("X0 ", "X4 ")) for line in lines)
     assert summary["dummies"] == 1
     # C1 hangs on a net no device reaches
     assert summary["kept_ff"] == pytest.approx(1.75)
     assert summary["dropped_ff"] == pytest.approx(0.05)
+
+
+SEGMENTS = """.subckt pair_test PAD VSS
+X0 PAD VSS VSS VSS sg13_hv_nmos w=5u l=0.45u
+X1 VSS VSS PAD VSS sg13_hv_nmos w=5u l=0.45u
+X2 PAD VSS VSS VSS sg13_hv_nmos w=5u l=0.45u
+X3 VSS VSS PAD VSS sg13_hv_nmos w=5u l=0.45u
+X5 PAD n1 VSS rsil w=2u l=5u
+X6 n2 n1 VSS rsil w=2u l=5u
+X7 n2 n3 VSS rsil w=2u l=5u
+X8 MID n3 VSS rsil w=2u l=5u
+C0 n1 VSS 1f
+C1 n2 VSS 2f
+C2 n3 VSS 4f
+C3 MID VSS 8f
+.ends
+"""
+
+
+def test_series_segments_merge_and_hand_on_their_capacitors():
+    netlist, summary = mu.merge(read("merge_schematic.sp"), SEGMENTS, "pair_test")
+    lines = netlist.splitlines()
+    assert "XR1 pad mid vss rsil w=2u l=20u" in lines
+    assert not any(line.startswith(("X5 ", "X6 ", "X7 ", "X8 ")) for line in lines)
+    # n1 lies nearer PAD, n3 nearer MID, n2 halfway
+    caps = {}
+    for line in lines:
+        if line.startswith("C"):
+            _, one, two, farads = line.split()
+            caps[(one.lower(), two.lower())] = caps.get((one.lower(), two.lower()), 0) + mu.value(farads)
+    assert caps[("pad", "vss")] == pytest.approx(2e-15)
+    assert caps[("mid", "vss")] == pytest.approx(13e-15)
+    assert summary["kept_ff"] == pytest.approx(15.0)
+    assert summary["dropped_ff"] == pytest.approx(0.0)
+
+
+def test_series_segments_of_the_wrong_length_fail():
+    short = SEGMENTS.replace("X8 MID n3 VSS rsil w=2u l=5u", "X8 MID n3 VSS rsil w=2u l=2.5u")
+    with pytest.raises(mu.NetlistError, match="drawn l 17.5 um in 4 segments"):
+        mu.merge(read("merge_schematic.sp"), short, "pair_test")
 
 
 def test_half_the_width_does_not_merge():
