@@ -1,7 +1,9 @@
 """Kit loading, PCell placement and output shared by the layout scripts."""
 
 import os
+import shutil
 import sys
+import tempfile
 
 KIT = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout")
 sys.path[:0] = [
@@ -13,7 +15,17 @@ import klayout.db as db  # noqa: E402
 
 # the kit's PCell code imports pya
 sys.modules.setdefault("pya", db)
-import sg13g2_pycell_lib  # noqa: E402,F401
+
+# The kit's library writes preprocessed modules under fixed names in the temporary
+# folder, so two scripts loading it at once remove each other's files. Each load
+# gets a folder of its own.
+_shared_tempdir = tempfile.tempdir
+tempfile.tempdir = tempfile.mkdtemp(prefix="faiwick-pcells-")
+try:
+    import sg13g2_pycell_lib  # noqa: E402,F401
+finally:
+    shutil.rmtree(tempfile.tempdir, ignore_errors=True)
+    tempfile.tempdir = _shared_tempdir
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 

@@ -71,3 +71,7 @@ These were met while the four cells were drawn. Each was found by the kit's DRC 
 **A wide-metal check that saw nothing (rule script).** KLayout's shielded separation check returned no pair when the wide part of a line lay on its own line, so our Mn.e measurement first found nothing. Shielding is off in our check. The kit's own deck builds Mn.e the same way, and on a scratch layout of two Metal2 lines 0.8 um wide and 10 um long at 0.22 um it reported nothing, while our script reports -0.02 um. The kit's M3.b was found on the same layout, so the deck itself ran.
 
 **Half a row missed (input pair bench).** Values made with `let` before the second `op` were lost when the second `op` opened a new plot. They are carried across with `set` as in the padcap bench.
+
+**Two scripts loading the kit's PCells at once (planted fault).** signoff builds the copies for the three entries of the layout fault side by side, and the kit's PCell library writes its preprocessed modules under fixed names in the temporary folder, so one build removed another's file and stopped. Each load of the library now gets a temporary folder of its own. The drawn cells came out the same as before, compared shape by shape.
+
+**Pad capacitance doubled by the straps (pad_primary).** The first pad_primary met its 0.1 Ohm path budget with PAD and rail stripes interleaved at close spacing on every metal from Metal2 to TopMetal2. Magic found 893 fF from PAD to the rails, so the channel read 1884 fF at typical against 950 fF on the schematic, with noise up from 5.95 to 6.90 nA. PAD and rail stripes now share only Metal2 and Metal3, with a 1.5 um gap, the PAD strap stays off the upper metals, and the rail spines alone use the top metals. The wiring fell to 358 fF and the channel to 1346 fF at typical. Each path now reads 0.19 Ohm, which the 0.7 Ohm loop allows.
