@@ -22,7 +22,7 @@ $(PYTHON_ENV)/.done: requirements.txt
 	touch $@
 
 # whole channel from power-up at typical
-sim: setup
+sim: setup extracted
 	signoff sim signoff/faiwick.toml channel --corner typ_1p20V_27C
 
 # drawn cells: build/gds/CELL.gds, the discharge-path figures, doc/layout_CELL.png

@@ -14,7 +14,8 @@ Rbus_vss VSS VSS_T 0.5
 Xtia SUM GATE VREF OUT PB VDD_T VSS_T tia
 Xbias PB VDD_T VSS_T bias
 
-* estimated wire loads
+* estimated wire loads between blocks
+* The drawn cells bring their own wiring from extraction, so none of these lies inside one.
 * bond pad: 80 um square on TopMetal2 over substrate
 Cw_pad PAD VSS 50f
 Cw_sum SUM VSS_T 20f

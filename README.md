@@ -2,7 +2,7 @@
 
 Faiwick is a protected photodiode transimpedance channel for the optical sensing pin of a microcontroller, on IHP SG13G2. It holds the pad at 0.35 V, turns 0 to 20 uA of photocurrent from a 2 pF photodiode into 0.35 to 0.75 V for the on-chip ADC with 20 kOhm of transimpedance over more than 10 MHz, and carries its own input ESD network from bond pad to ADC input.
 
-The protection does not rely on a grounded-gate NMOS and junction breakdown. Drain-junction diodes of sg13_hv MOS (D1) take the zap from the pad to both rails, and an RC-triggered clamp on a 5 mm sg13_hv NMOS carries it between the rails in channel conduction. An rsil series resistor with a small secondary pair (D2) guards the input-pair gate. Every circuit is hand-written SPICE on the kit's devices.
+The protection does not rely on a grounded-gate NMOS and junction breakdown. Drain-junction diodes of sg13_hv MOS (D1) take the zap from the pad to both rails, and an RC-triggered clamp on a 5.6 mm sg13_hv NMOS carries it between the rails in channel conduction. An rsil series resistor with a small secondary pair (D2) guards the input-pair gate. Every circuit is hand-written SPICE on the kit's devices.
 
 ## Block diagram
 
@@ -12,7 +12,7 @@ The protection does not rely on a grounded-gate NMOS and junction breakdown. Dra
             │          │                                              │          │         │
            D1p       clamp                                           D2p       bias ─PB─┐  │
             │    (timer, 3 hv inverters,          0.5 Ohm line        │                 │  │
-  PAD ──────┼──── 5 mm NMOS, decoupler) ─────────/\/\──── SUM ──RS──GATE ──────(-) OTA ─┴──┼── OUT
+  PAD ──────┼──── 5.6 mm NMOS, decoupler) ───────/\/\──── SUM ──RS──GATE ──────(-) OTA ─┴──┼── OUT
  (photodiode│          │                                   │          │   VREF ─RC─(+)     │  (2 pF)
   2 pF)    D1n         │                                   │         D2n                   │
             │          │                                   └───── RF ∥ CF ─────────────────┘
@@ -22,65 +22,91 @@ The protection does not rely on a grounded-gate NMOS and junction breakdown. Dra
 
 RF and CF return to SUM, the pad side of RS, so RS meets only the input-pair gate and adds no pole to the loop.
 
-| block | ports | contents |
-|---|---|---|
-| faiwick | PAD OUT VREF VDD VSS | top level: the blocks, the pad line and rail buses, estimated wire loads |
-| pad_network | PAD SUM GATE VDD_P VSS_P VDD_T VSS_T | D1n and D1p (1000 um each), RS (rsil, 1.5 kOhm), D2n and D2p (60 um each) |
-| clamp | VDD VSS | 2 us rppd and cap_cmim timer, three sg13_hv inverters, 5 mm sg13_hv NMOS, 60 pF decoupler, 10 pF kick capacitor |
-| tia | SUM GATE VREF OUT PB VDD VSS | OTA, RF 19.9 kOhm (rppd), CF 0.70 pF (cap_cmim), 100 kOhm and 10 pF filter on VREF |
-| ota | INP INN OUT PB VDD VSS | two-stage Miller OTA, PMOS input pair, 0.65 mA at typical |
-| ota_input_pair | INP INN TAIL DP DN WELL | matched sg13_lv PMOS pair, 120 um each |
-| bias | PB VDD VSS | constant-gm beta multiplier on rppd with start-up, 10 uA per PB unit at typical |
+| block | ports | contents | drawn |
+|---|---|---|---|
+| faiwick | PAD OUT VREF VDD VSS | top level: the blocks, the pad line and rail buses, estimated wire loads between blocks | no |
+| pad_network | PAD SUM GATE VDD_P VSS_P VDD_T VSS_T | parent of pad_primary and pad_secondary | no |
+| pad_primary | PAD VDD_P VSS_P | D1n and D1p, 1000 um each, at the bond pad | yes |
+| pad_secondary | SUM GATE VDD_T VSS_T | RS (rsil, 1.5 kOhm), D2n and D2p (60 um each), beside the TIA | yes |
+| clamp | VDD VSS | 2 us rppd and cap_cmim timer, three sg13_hv inverters, 5.6 mm sg13_hv NMOS, 60 pF decoupler, 10 pF kick capacitor | yes |
+| tia | SUM GATE VREF OUT PB VDD VSS | OTA, RF 19.9 kOhm (rppd), CF 0.70 pF (cap_cmim), 100 kOhm and 10 pF filter on VREF | no |
+| ota | INP INN OUT PB VDD VSS | two-stage Miller OTA, PMOS input pair, 0.65 mA at typical | no |
+| ota_input_pair | INP INN TAIL DP DN WELL | matched sg13_lv PMOS pair, 120 um each | yes |
+| bias | PB VDD VSS | constant-gm beta multiplier on rppd with start-up, 10 uA per PB unit at typical | no |
 
-Circuits are in circuits/, one block a file. Benches are plain ngspice decks in benches/, and scripts/hbm_post.py finds the largest device and gate voltages of each HBM run.
+The pad network is two cells because a drawn cell can hold only one substrate net: D1n is tied to VSS_P at the bond pad, D2n to VSS_T beside the TIA. Circuits are in circuits/, one block a file. Benches are plain ngspice decks in benches/, and scripts/hbm_post.py finds the largest device and gate voltages of each HBM run.
+
+## Layout
+
+The four drawn cells are placed by short KLayout scripts in layout/, one a cell, from the kit's PCells (nmosHV, pmosHV, pmos, rsil, rppd, cmim, ptap1, ntap1) in regular arrays with straight straps. `make layout` writes build/gds/CELL.gds and the pictures below. Each script also prints the resistance of its discharge path, counting the straps' squares and every contact and via at Magic's worst values, and writes it beside the GDS for the loop test.
+
+| cell | size | own row, worst of three corners | wiring | discharge path |
+|---|---|---|---|---|
+| pad_primary | 110.7 x 78.6 um | D1 drop at 1.33 A: 4.92 V (D1p) and 4.61 V (D1n), at most 5.0 V | 377 fF | PAD to VDD_P 0.192 Ohm, VSS_P to PAD 0.191 Ohm |
+| pad_secondary | 51.6 x 55.3 um | gate past a rail at 3 mA: 0.97 V, at most 1.0 V | 147 fF | |
+| clamp | 264.7 x 301.8 um | rails at 1.33 A: 2.37 V, at most 2.5 V | 2782 fF | VDD to VSS 0.094 Ohm |
+| ota_input_pair | 34.1 x 16.9 um | offset sigma of the pair, 30 samples: 0.34 mV, at most 1.0 mV | 83 fF | |
+
+D1n, D1p, the big clamp device and the input pair sit in their own guard rings, and the big arrays carry tie strips so that no N+ lies far from a substrate tie. The input pair is common-centroid (ABBA over BAAB) with a dummy finger at each end of each row. The path figures count the farthest unit of each strap, which sees half the strap's end-to-end drop. The pad_primary straps trade resistance for capacitance: PAD and rail metals share only Metal2 and Metal3, so each path is 0.19 Ohm rather than 0.09 Ohm, and the PAD wiring is 358 fF rather than 893 fF. The longest HBM loop (PTP) is 0.48 Ohm against 0.7 Ohm, and with these paths in series PS reads 7.15 V on hv at slow_1p08V_105C.
+
+Each cell signs off in its own configuration (signoff/CELL.toml): the kit's KLayout DRC deck, LVS, extraction of capacitance, its own row, and our own rule measurement. Magic extracts each PCell finger by finger, which in the kit's models drops 0.6 to 0.8 V less at 1.33 A than the drawn unit, so scripts/merge_units.py merges the fingers (and series resistor segments) back into the schematic's units and keeps Magic's capacitors, and every configuration simulates that netlist (`make extracted`).
+
+scripts/rule_check.py measures two of the kit's rules on the drawn cells: LU.b (every N+ outside a well within 20 um of a substrate tie) and the spacing beside wide metal. The worst LU.b distance is 10.5 um (clamp), and the smallest wide-metal margin is 0.02 um (Mn.e in the clamp, M1.e in both pad cells). On a scratch layout of two Metal2 lines 0.8 um wide at 0.22 um the kit's own deck reported no Mn.e error, so these rows are the only check of that rule here. A planted fault (tests/faults/pad_primary_no_ties.patch) leaves out every D1n tie and must fail the kit's DRC, LVS and our LU.b row.
+
+![pad_primary](doc/layout_pad_primary.png) ![pad_secondary](doc/layout_pad_secondary.png)
+![clamp](doc/layout_clamp.png) ![ota_input_pair](doc/layout_ota_input_pair.png)
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet), from the whole sign-off run `signoff run signoff/faiwick.toml` in CI, worst case over the four corners (typ_1p20V_27C, slow_1p08V_105C, slow_1p08V_m40C, fast_1p32V_m40C) unless the row is judged at fewer. The model rows are not built yet.
+The extracted core has the four drawn cells from their merged extraction and the bias from its schematic. Its figures are from `signoff run signoff/faiwick.toml`. The schematic figures are from `signoff sim signoff/faiwick.toml BENCH --schematic` at every corner and, for HBM, from `signoff run signoff/schematic.toml`. Each is the worst case over the four corners (typ_1p20V_27C, slow_1p08V_105C, slow_1p08V_m40C, fast_1p32V_m40C) unless the row is judged at fewer. The model rows are not built yet.
 
-| row | limit | worst | where | source | status |
+| row | limit | schematic | extracted core | worst corner | status |
 |---|---|---|---|---|---|
-| channel_typical (whole channel from power-up) | 17.6 to 22.4 kOhm | 19.87 kOhm | typ_1p20V_27C | schematic, channel | met |
-| channel, every corner | 17.6 to 22.4 kOhm | 17.73 and 22.17 kOhm | fast_1p32V_m40C, slow_1p08V_105C | schematic, channel | met |
-| transimpedance at 100 kHz | 17.6 to 22.4 kOhm | 17.73 kOhm | fast_1p32V_m40C | schematic, ac | met |
-| bandwidth | at least 10 MHz | 13.01 MHz | slow_1p08V_m40C | schematic, ac | met on the schematic, extracted core not yet in |
-| peaking | at most 1 dB | 0.074 dB | fast_1p32V_m40C | schematic, ac | met |
-| phase margin | at least 45 deg | 55.8 deg | slow_1p08V_105C | schematic, loop | met |
-| input noise, 1 kHz to 10 MHz | at most 8 nA rms | 5.95 nA | slow_1p08V_105C | schematic, noise (.noise estimate) | met |
-| supply current | at most 2.5 mA | 0.673 mA | typ_1p20V_27C | schematic, supply | met |
-| output offset, 30 mismatch samples | within 30 mV | -1.70 mV | typ_1p20V_27C | schematic, dc | met |
-| pad capacitance | at most 200 fF | 975 fF | slow_1p08V_105C | schematic, padcap | missed, pending |
-| pad capacitance, stretch | at most 120 fF | 975 fF | slow_1p08V_105C | schematic, padcap | missed (stretch) |
-| protection leakage at 1.32 V, 105 C | at most 2 uA | 0.24 uA | fast_1p32V_m40C at 105 C | schematic, leakage | met |
-| clamp current on a 10 us ramp to 1.32 V | at most 100 uA | 4.2 uA | slow_1p08V_m40C | schematic, ramp | met |
-| clamp ramp at ff, 105 C, wcs passives | at most 100 uA | 9.8 uA | fast_1p32V_105C_wcs | schematic, ramp in signoff/crossings.toml | met |
-| bias start-up, 1 and 100 us ramps | 0.95 to 1.05 | 1.00 | every corner | schematic, startup | met |
-| HBM 2000 V, gate after 10 ns (PS, NS, PD, ND, PTP) | below 4.0 V | 3.26 V (PS) | slow_1p08V_105C | schematic, hbm_* | met |
-| HBM 2000 V, any sg13_lv device | below 5.0 V | 3.09 V (PS) | slow_1p08V_105C | schematic, hbm_* | met |
-| HBM 2000 V, any sg13_hv device | below 8.0 V | 7.04 V (PS) | slow_1p08V_105C | schematic, hbm_* | met |
-| HBM 4000 V, gate (stretch) | below 4.0 V | 4.54 V (PS, PTP) | slow_1p08V_105C | schematic, hbm_* | missed in PS and PTP (stretch) |
-| HBM 4000 V, sg13_hv (stretch) | below 8.0 V | 11.7 V (PS) | slow_1p08V_105C | schematic, hbm_* | missed in PS, PD, ND and PTP (stretch) |
-| model agreement and 200-sample yield | 10 %, 196 of 200 | | | model | not built, pending |
+| channel_typical (whole channel from power-up) | 17.6 to 22.4 kOhm | 19.87 kOhm | 19.87 kOhm | typ_1p20V_27C | met |
+| channel, every corner | 17.6 to 22.4 kOhm | 17.73 to 22.17 kOhm | 17.73 to 22.17 kOhm | fast_1p32V_m40C, slow_1p08V_105C | met |
+| transimpedance at 100 kHz | 17.6 to 22.4 kOhm | 17.73 kOhm | 17.73 kOhm | fast_1p32V_m40C | met |
+| bandwidth | at least 10 MHz | 13.01 MHz | 12.98 MHz | slow_1p08V_m40C | met |
+| peaking | at most 1 dB | 0.074 dB | 0.24 dB | fast_1p32V_m40C | met |
+| phase margin | at least 45 deg | 55.8 deg | 53.7 deg | slow_1p08V_105C | met |
+| input noise, 1 kHz to 10 MHz (.noise estimate) | at most 8 nA rms | 5.95 nA | 6.34 nA | slow_1p08V_105C | met |
+| supply current | at most 2.5 mA | 0.673 mA | 0.673 mA | typ_1p20V_27C | met |
+| output offset, 30 mismatch samples | within 30 mV | -1.70 mV | -1.90 mV | typ_1p20V_27C | met |
+| pad capacitance | at most 200 fF | 975 fF | 1371 fF | slow_1p08V_105C | out of reach, pending |
+| pad capacitance, stretch | at most 120 fF | 975 fF | 1371 fF | slow_1p08V_105C | missed (stretch) |
+| protection leakage at 1.32 V, 105 C | at most 2 uA | 0.26 uA | 0.26 uA | fast_1p32V_m40C at 105 C | met |
+| clamp current on a 10 us ramp to 1.32 V | at most 100 uA | 4.3 uA | 4.9 uA | slow_1p08V_m40C | met |
+| clamp ramp at ff, 105 C, wcs passives (signoff/crossings.toml) | at most 100 uA | 10.0 uA | 6.9 uA | fast_1p32V_105C_wcs | met |
+| bias start-up, 1 and 100 us ramps | 0.95 to 1.05 | 1.00 | 1.00 | every corner | met |
+| HBM 2000 V, gate after 10 ns (PS, NS, PD, ND, PTP) | below 4.0 V | 3.13 V (PS) | 3.13 V (PS) | slow_1p08V_105C | met |
+| HBM 2000 V, any sg13_lv device | below 5.0 V | 3.03 V (ND) | 3.13 V (ND) | slow_1p08V_105C | met |
+| HBM 2000 V, any sg13_hv device | below 8.0 V | 6.91 V (PS) | 6.91 V (PS) | slow_1p08V_105C | met |
+| HBM 4000 V, gate (stretch) | below 4.0 V | not run | 4.29 V (PS, PTP) | slow_1p08V_105C | missed in PS and PTP (stretch) |
+| HBM 4000 V, sg13_hv (stretch) | below 8.0 V | not run | 11.5 V (PS) | slow_1p08V_105C | missed in PS, PD, ND and PTP (stretch) |
+| model agreement and 200-sample yield | 10 %, 196 of 200 | | | | not built, pending |
 
-The open items, with their reasons, are in signoff/pending, which CI prints. The pad capacitance is the known conflict of this design. In the kit's models only the channel of an hv MOS can carry the zap, and about 1 mm of it per device is needed to keep every hv device under 8.0 V at 2000 V, which adds about 0.8 pF of D1 alone. Three attempts to lower it are recorded in the design review table, finding R5, run on scratch copies with signoff sim at 2000 V: gate-driven primaries reach 629 fF with 600 um a device, a 10 mm clamp 709 fF with 700 um; neither meets 200 fF, and neither is in the product.
+signoff labels a run "schematic" whenever a block in it is schematic, so the channel's runs read so because of the bias, while the four drawn cells come from their extraction.
+
+The open items, with their reasons, are in signoff/pending, which CI prints. The pad capacitance is the known conflict of this design. In the kit's models only the channel of an hv MOS can carry the zap, and about 1 mm of it per device is needed to keep every hv device under 8.0 V at 2000 V, which adds 950 fF of D1 alone. Three attempts to lower it are recorded in doc/attempts/: gate-driven primaries reach 629 fF with 600 um a device, a 10 mm clamp 709 fF with 700 um, both on the schematic; neither meets 200 fF, and neither is in the product.
+
+Each block's shortest bench was also run at the crossings of the ranges that the corners do not reach (ss and ff at 1.08 V with bcs and wcs passives, ss at 105 C and 1.32 V with bcs), on the extracted core, by `make crossings`. doc/crossings.md holds the result: every row is met there except the pad capacitance, and the lowest phase margin is 49.4 deg (ff, 1.08 V, 105 C, bcs).
 
 ![Transimpedance at typical](doc/ac_typ.png) ![HBM PS at 2000 V](doc/hbm_ps_typ.png)
 
-The two plots are generated by `make plots` (scripts/plot_curves.py) from schematic runs at typ_1p20V_27C.
+The two plots are generated by `make plots` (scripts/plot_curves.py) from runs at typ_1p20V_27C.
 
 ## Use
 
-We need ngspice, the IHP SG13G2 kit under $PDK_ROOT, Python 3 with venv, and `signoff`, the project's sign-off tool. Only a final line of SIGNOFF PASS from `signoff` is signed off; SIGNOFF OPEN means that every failing item stands in signoff/pending.
+We need ngspice, Magic, Netgen, KLayout with a Python that has its klayout module in $PYTHON_EXE, the IHP SG13G2 kit under $PDK_ROOT, Python 3 with venv, and `signoff`, the project's sign-off tool. Only a final line of SIGNOFF PASS from `signoff` is signed off; SIGNOFF OPEN means that every failing item stands in signoff/pending.
 
-Set up and run the main job (the whole channel from power-up at typical, printing its figures):
+Set up and run the main job (the drawn cells built and extracted, then the whole channel from power-up at typical, printing its figures):
 
     make setup
     make sim
 
-Run the tests (pytest, then `signoff run` on every configuration in signoff/, then the open items):
+Run the tests (the drawn cells built and extracted, pytest, then `signoff run` on every configuration in signoff/, then the open items):
 
     make test
 
-While working, one bench at one corner: `signoff sim signoff/faiwick.toml BENCH --corner typ_1p20V_27C`.
+While working, one bench at one corner: `signoff sim signoff/faiwick.toml BENCH --corner typ_1p20V_27C`. `make crossings` reruns the crossings into doc/crossings.md, outside CI.
 
-Further documents: doc/design_review.rst (faults found in the plan and the runs that cover them) and doc/failures.md (design failures met on the way).
+Further documents: doc/design_review.rst (faults found in the plan and the runs that cover them), doc/failures.md (design failures met on the way), doc/crossings.md and doc/attempts/ (the pad capacitance attempts).
