@@ -231,6 +231,16 @@ def tie_frame(top, x1, y1, x2, y2):
     kit.box(top, "Metal1", x2 - RING + inset, y1 + inset, x2 - inset, y2 - inset)
 
 
+def tap_ring(layout, top, tap, x1, y1, x2, y2):
+    """A ring of ptap1 or ntap1; the side taps stop short of the end taps."""
+    side = kit.pcell(layout, tap, w=f"{RING}u", l=f"{y2 - y1 - 2 * (RING + CORNER_GAP):.3f}u")
+    end = kit.pcell(layout, tap, w=f"{x2 - x1:.3f}u", l=f"{RING}u")
+    kit.place(top, end, x1, y1)
+    kit.place(top, end, x1, y2 - RING)
+    kit.place(top, side, x1, y1 + RING + CORNER_GAP)
+    kit.place(top, side, x2 - RING, y1 + RING + CORNER_GAP)
+
+
 def draw_spine(top, x1, y1, x2, y2):
     """A rail spine on Metal2 to TopMetal1; returns its cuts by layer."""
     for metal in SPINE:
@@ -272,12 +282,7 @@ def main():
 
     # D1n substrate ties: p+ ring on VSS_P and one strip in every source band
     tie_frame(top, ring_x1, bottom, ring_x2, height_top)
-    side_tap = kit.pcell(layout, "ptap1", w=f"{RING}u", l=f"{height_top - bottom - 2 * (RING + CORNER_GAP):.3f}u")
-    end_tap = kit.pcell(layout, "ptap1", w=f"{ring_x2 - ring_x1:.3f}u", l=f"{RING}u")
-    kit.place(top, end_tap, ring_x1, bottom)
-    kit.place(top, end_tap, ring_x1, height_top - RING)
-    kit.place(top, side_tap, ring_x1, bottom + RING + CORNER_GAP)
-    kit.place(top, side_tap, ring_x2 - RING, bottom + RING + CORNER_GAP)
+    tap_ring(layout, top, "ptap1", ring_x1, bottom, ring_x2, height_top)
     strip_w = d1n.x1 - d1n.x0 + 0.6
     strip = kit.pcell(layout, "ptap1", w=f"{strip_w:.3f}u", l="0.6u")
     for k in range(ROWS // 2 + 1):
@@ -288,12 +293,7 @@ def main():
     well_x2 = d1p.x1 + ring_span
     kit.box(top, "NWell", well_x1 - 0.3, bottom - 0.3, well_x2 + 0.3, height_top + 0.3)
     tie_frame(top, well_x1, bottom, well_x2, height_top)
-    side_tap = kit.pcell(layout, "ntap1", w=f"{RING}u", l=f"{height_top - bottom - 2 * (RING + CORNER_GAP):.3f}u")
-    end_tap = kit.pcell(layout, "ntap1", w=f"{well_x2 - well_x1:.3f}u", l=f"{RING}u")
-    kit.place(top, end_tap, well_x1, bottom)
-    kit.place(top, end_tap, well_x1, height_top - RING)
-    kit.place(top, side_tap, well_x1, bottom + RING + CORNER_GAP)
-    kit.place(top, side_tap, well_x2 - RING, bottom + RING + CORNER_GAP)
+    tap_ring(layout, top, "ntap1", well_x1, bottom, well_x2, height_top)
 
     # M1 bands: source bands reach both ring sides, drain bands stay inside
     for array, x1, x2 in ((d1n, ring_x1, ring_x2), (d1p, well_x1, well_x2)):
