@@ -79,7 +79,7 @@ The plan's remark that the -3 dB point never passes 1/(2 pi RF CF) does not hold
 Layout, model and fault plan
 ----------------------------
 
-The plan's Layout, Model and Planted faults sections got the same kind of reading before any cell was drawn, with scratch decks and one trial extraction. Cases C2 to C4 were found while the cells were drawn. The circuit faults and the model come with the next piece of work, so L2 is still open.
+The plan's Layout, Model and Planted faults sections got the same kind of reading before any cell was drawn, with scratch decks and one trial extraction. Cases C2 to C4 were found while the cells were drawn. The circuit faults came with the model, which closed L2.
 
 .. list-table::
    :header-rows: 1
@@ -96,13 +96,13 @@ The plan's Layout, Model and Planted faults sections got the same kind of readin
      - blocker
      - The pad network is two drawn cells under the unchanged parent: pad_primary (D1, substrate on VSS_P) at the bond pad and pad_secondary (RS and D2, substrate on VSS_T) beside the TIA.
      - LVS of both cells (``signoff/pad_primary.toml``, ``signoff/pad_secondary.toml``), every row of faiwick.toml on the extracted core
-     - Met: both cells match in LVS, and faiwick.toml meets 27 of its 30 rows on the extracted core. The three open rows are the pad capacitance (out of reach) and the two model rows
+     - Met: both cells match in LVS, and faiwick.toml meets 29 of its 30 rows on the extracted core. The open row is the pad capacitance (out of reach)
    * - L2
      - A circuit fault in a drawn cell's schematic moves nothing once that cell simulates its layout, and RS ten times too short fails no row (gate 3.99 V at worst).
      - major
      - The circuit faults aim at blocks that stay schematic: RF at l=80u or the bias start-up left out, and CF at one tenth for the model.
      - each circuit fault caught in CI
-     - Open: neither circuit fault is written yet. They come with the model and stand in signoff/pending
+     - Met: the faults check of ``signoff run signoff/faiwick.toml`` catches both patches. With each applied, ``signoff sim`` at slow_1p08V_105C on the extracted core read 22.98 kOhm of transimpedance for RF at l=80u (tests/faults/tia_rf_long.patch), and 14.87 dB of model peaking with 0 of 200 model samples passing for CF at one tenth (tests/faults/tia_cf_tenth.patch)
    * - L3
      - Magic gives every finger as its own device. In that form D1 drops 0.6 to 0.8 V less at 1.33 A and shows 25% less pad capacitance, so a schematic that fails could pass, and the HBM runs grow from 31 to about 1700 MOS devices.
      - major

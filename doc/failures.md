@@ -75,3 +75,9 @@ These were met while the four cells were drawn. Each was found by the kit's DRC 
 **Two scripts loading the kit's PCells at once (planted fault).** signoff builds the copies for the three entries of the layout fault side by side, and the kit's PCell library writes its preprocessed modules under fixed names in the temporary folder, so one build removed another's file and stopped. Each load of the library now gets a temporary folder of its own. The drawn cells came out the same as before, compared shape by shape.
 
 **Pad capacitance doubled by the straps (pad_primary).** The first pad_primary met its 0.1 Ohm path budget with PAD and rail stripes interleaved at close spacing on every metal from Metal2 to TopMetal2. Magic found 893 fF from PAD to the rails, so the channel read 1884 fF at typical against 950 fF on the schematic, with noise up from 5.95 to 6.90 nA. PAD and rail stripes now share only Metal2 and Metal3, with a 1.5 um gap, the PAD strap stays off the upper metals, and the rail spines alone use the top metals. The wiring fell to 358 fF and the channel to 1346 fF at typical. Each path now reads 0.19 Ohm, which the 0.7 Ohm loop allows.
+
+## Model
+
+**OTA fit stuck with its zero on the wrong side.** Started with no zero, the least-squares fit of A(s) to a synthetic OTA with a left half-plane zero at 3 GHz stopped at an RMS log error of 1% and a zero at 6.6 GHz. The fit now starts from no zero and from a zero on each side of f_u and keeps the best, which recovers the synthetic OTA exactly (tests/test_model.py).
+
+**OTA fit over the whole sweep.** Fitted from 100 Hz to 1 GHz, the two-pole form had an RMS log error of 12 to 16% at the four corners, almost all of it above 300 MHz where further poles take over, and it put the gain 6% low at the loop's crossing. The fit now stops where the gain falls to 0.1, for 1.9 to 2.9%, and the zero comes out in the right half-plane as a stand-in for the poles beyond p2. The bandwidth error went from 0.4 to 1.5% to 1.5 to 1.8% with that change, every corner low. The remaining 2% was not traced further.
