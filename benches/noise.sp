@@ -25,6 +25,8 @@ Xdut pad out vref vdd vss faiwick
 set num_threads=1
 op
 noise v(out) Iph dec 50 1k 10meg
+setplot noise1
+wrdata noise_curve.txt inoise_spectrum
 setplot noise2
 * inoise_total is integrated over the analysis range, referred to the photodiode current
 let in_total = -1

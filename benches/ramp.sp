@@ -17,6 +17,7 @@ tran 5n 20u
 * capacitance (timer, kick, decoupler and junctions). That capacitance comes from
 * the same run, over 0.5 to 1 us, where VDD is below 0.15 V and nothing conducts.
 let iclamp = -i(vsupply)
+wrdata ramp_curve.txt v(vdd) iclamp
 meas tran i_early avg iclamp from=0.5u to=1u
 meas tran v_early1 find v(vdd) at=0.5u
 meas tran v_early2 find v(vdd) at=1u
