@@ -226,7 +226,24 @@ wrdata open_loop.txt a_re a_im y_re y_im
 """
 
 
+# admittances at LUMP_FREQUENCY: name, source current, sign (a held source's current is what reaches it)
+ADMITTANCES = [
+    ("y_in", "i(vp1)", "-"),  # into SUM, everything else held
+    ("y_so", "i(vo1)", ""),  # SUM to OUT
+    ("y_sg", "i(vg1)", ""),  # SUM to GATE
+    ("y_os", "i(vp2)", ""),  # OUT to SUM
+    ("y_gg", "i(vg3)", "-"),  # into GATE
+    ("y_gs", "i(vp3)", ""),  # GATE to SUM
+]
+ADMITTANCE_FIGURES = [f"{name}_{part}" for name, _, _ in ADMITTANCES for part in ["re", "im"]]
+
+
 def network_deck(header_path, netlist):
+    admittance_lines = "\n".join(
+        f"let {name}_{part} = {function}({sign}{current})\necho {name}_{part} = $&{name}_{part}"
+        for name, current, sign in ADMITTANCES
+        for part, function in [("re", "real"), ("im", "imag")]
+    )
     copies = []
     for k, driven in enumerate(["pad", "out", "gate"], 1):
         ac = {name: (" ac 1" if name == driven else "") for name in ["pad", "out", "gate"]}
@@ -241,7 +258,6 @@ X{k} pad{k} out{k} vref vdd vss gate{k} faiwick_net
         )
     return f"""* model: RF, CF, C_sum, RS, C at GATE and leakage, the OTA taken out
 {includes(header_path, netlist)}.include network_cells.sp
-.include {ROOT}/circuits/ota.sp
 .include {ROOT}/circuits/pad_network.sp
 
 {SUPPLIES}
@@ -253,31 +269,7 @@ op
 let i_leak = -i(vp1) - i(vg1)
 echo i_leak = $&i_leak
 ac lin 1 {LUMP_FREQUENCY:g} {LUMP_FREQUENCY:g}
-* currents into the held sources are what reaches them; the driven source's is what it gives
-let y_in_re = real(-i(vp1))
-let y_in_im = imag(-i(vp1))
-let y_so_re = real(i(vo1))
-let y_so_im = imag(i(vo1))
-let y_sg_re = real(i(vg1))
-let y_sg_im = imag(i(vg1))
-let y_os_re = real(i(vp2))
-let y_os_im = imag(i(vp2))
-let y_gg_re = real(-i(vg3))
-let y_gg_im = imag(-i(vg3))
-let y_gs_re = real(i(vp3))
-let y_gs_im = imag(i(vp3))
-echo y_in_re = $&y_in_re
-echo y_in_im = $&y_in_im
-echo y_so_re = $&y_so_re
-echo y_so_im = $&y_so_im
-echo y_sg_re = $&y_sg_re
-echo y_sg_im = $&y_sg_im
-echo y_os_re = $&y_os_re
-echo y_os_im = $&y_os_im
-echo y_gg_re = $&y_gg_re
-echo y_gg_im = $&y_gg_im
-echo y_gs_re = $&y_gs_re
-echo y_gs_im = $&y_gs_im
+{admittance_lines}
 .endc
 .end
 """
@@ -438,7 +430,7 @@ def main():
     header_path.write_text(header)
     y = parse_figures(
         ngspice(run, "network", network_deck(header_path, netlist)),
-        ["i_leak"] + [f"y_{a}_{b}" for a in ["in", "so", "sg", "os", "gg", "gs"] for b in ["re", "im"]],
+        ["i_leak"] + ADMITTANCE_FIGURES,
     )
     w = 2 * np.pi * LUMP_FREQUENCY
     rf = 1 / y["y_os_re"]

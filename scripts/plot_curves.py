@@ -26,40 +26,47 @@ def model_run(corner):
     return json.loads((RUNS / f"faiwick.sim.model/spec/model/{corner}/model.json").read_text())
 
 
-def plot_ac(path):
+def corner_axes():
     figure, axis = plt.subplots(figsize=(5.5, 3.4), dpi=100)
-    for corner, color in zip(CORNERS, ["k", "tab:red", "tab:blue", "tab:green"]):
+    return figure, axis, zip(CORNERS, ["k", "tab:red", "tab:blue", "tab:green"])
+
+
+def finish_frequency_plot(figure, axis, path, xlim, ylabel, title):
+    axis.set_xlim(*xlim)
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel(ylabel)
+    axis.set_title(title, fontsize=9)
+    axis.legend(fontsize=7)
+    axis.grid(True, which="both", linewidth=0.3)
+    figure.tight_layout()
+    figure.savefig(path)
+
+
+def plot_ac(path):
+    figure, axis, corners = corner_axes()
+    for corner, color in corners:
         frequency, zt = np.loadtxt(RUNS / f"faiwick.sim.ac/spec/ac/{corner}/ac_curve.txt", unpack=True)
         axis.semilogx(frequency, zt / 1e3, color=color, label=corner)
         model = channel_from_json(model_run(corner))
-        axis.semilogx(frequency, np.abs(model.transimpedance(2j * np.pi * frequency)) / 1e3, color=color, linestyle="--", linewidth=0.8)
-    axis.set_xlim(1e5, 1e9)
-    axis.set_xlabel("frequency (Hz)")
-    axis.set_ylabel("|Zt| (kOhm)")
-    axis.set_title("Transimpedance, extracted core (solid) and model (dashed)", fontsize=9)
-    axis.legend(fontsize=7)
-    axis.grid(True, which="both", linewidth=0.3)
-    figure.tight_layout()
-    figure.savefig(path)
+        model_zt = np.abs(model.transimpedance(2j * np.pi * frequency))
+        axis.semilogx(frequency, model_zt / 1e3, color=color, linestyle="--", linewidth=0.8)
+    finish_frequency_plot(
+        figure, axis, path, (1e5, 1e9), "|Zt| (kOhm)", "Transimpedance, extracted core (solid) and model (dashed)"
+    )
 
 
 def plot_noise(path):
-    figure, axis = plt.subplots(figsize=(5.5, 3.4), dpi=100)
-    for corner, color in zip(CORNERS, ["k", "tab:red", "tab:blue", "tab:green"]):
+    figure, axis, corners = corner_axes()
+    for corner, color in corners:
         frequency, density = np.loadtxt(RUNS / f"faiwick.sim.noise/spec/noise/{corner}/noise_curve.txt", unpack=True)
         axis.loglog(frequency, density * 1e12, color=color, label=corner)
-        run = RUNS / f"faiwick.sim.model/spec/model/{corner}"
-        f_en, e_n = np.loadtxt(run / "en.txt", unpack=True)
+        f_en, e_n = np.loadtxt(RUNS / f"faiwick.sim.model/spec/model/{corner}/en.txt", unpack=True)
         model = channel_from_json(model_run(corner))
         axis.loglog(f_en, model.input_noise_density(f_en, e_n) * 1e12, color=color, linestyle="--", linewidth=0.8)
-    axis.set_xlim(1e3, 1e7)
-    axis.set_xlabel("frequency (Hz)")
-    axis.set_ylabel("input noise (pA/sqrt(Hz))")
-    axis.set_title("Input-referred noise, extracted core (solid) and model (dashed)", fontsize=9)
-    axis.legend(fontsize=7)
-    axis.grid(True, which="both", linewidth=0.3)
-    figure.tight_layout()
-    figure.savefig(path)
+    finish_frequency_plot(
+        figure, axis, path, (1e3, 1e7), "input noise (pA/sqrt(Hz))",
+        "Input-referred noise, extracted core (solid) and model (dashed)",
+    )
 
 
 def plot_ramp(path):
