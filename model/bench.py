@@ -384,16 +384,12 @@ def ngspice(run, name, deck):
     return result.stdout
 
 
-def open_loop(run, header, netlist, tag, noise):
-    header_path = run / f"header_{tag}.spice"
-    header_path.write_text(header)
+def open_loop(run, header_path, netlist, tag, noise):
     ngspice(run, f"open_loop_{tag}", open_loop_deck(header_path, netlist, noise))
     os.replace(run / "open_loop.txt", run / f"open_loop_{tag}.txt")
     f, columns = read_columns(run / f"open_loop_{tag}.txt", 4)
-    gain = columns[:, 0] + 1j * columns[:, 1]
-    admittance = columns[:, 2] + 1j * columns[:, 3]
-    ota, rms = faiwick.fit_ota(f, gain)
-    return f, gain, admittance, ota, rms
+    ota, rms = faiwick.fit_ota(f, columns[:, 0] + 1j * columns[:, 1])
+    return f, columns[:, 2] + 1j * columns[:, 3], ota, rms
 
 
 def lump(f, admittance, at):
@@ -404,30 +400,28 @@ def lump(f, admittance, at):
 
 def main():
     run = Path(env("SIGNOFF_DIR"))
-    header = Path(env("SIGNOFF_HEADER")).read_text()
+    header_path = Path(env("SIGNOFF_HEADER"))
+    header = header_path.read_text()
     netlist = env("SIGNOFF_NETLIST")
     temp = float(env("SIGNOFF_TEMP"))
     process = env("SIGNOFF_PROCESS")
-    res = os.environ.get("SIGNOFF_RES") or "typ"
-    cap = os.environ.get("SIGNOFF_CAP") or "typ"
     spiceinit(run)
 
     # OTA open loop at the corner, with noise; and at ss and ff for the spread of f_u
     (run / "open_loop_cells.sp").write_text(open_loop_cells())
-    f, gain, y_ota, ota, fit_rms = open_loop(run, header, netlist, process, noise=True)
+    f, y_ota, ota, fit_rms = open_loop(run, header_path, netlist, process, noise=True)
     unity = {process: ota.unity_frequency()}
     for other in ["ss", "ff"]:
         if other not in unity:
-            shifted = with_sections(header, mos_lv=f"mos_{other}", mos_hv=f"mos_{other}")
-            unity[other] = open_loop(run, shifted, netlist, other, noise=False)[3].unity_frequency()
+            shifted = run / f"header_{other}.spice"
+            shifted.write_text(with_sections(header, mos_lv=f"mos_{other}", mos_hv=f"mos_{other}"))
+            unity[other] = open_loop(run, shifted, netlist, other, noise=False)[2].unity_frequency()
     c_ota = lump(f, y_ota, LUMP_FREQUENCY)
     f_noise, en = read_columns(run / "en.txt", 1)
     en = en[:, 0]
 
     # passive network: RF, CF, C_sum, RS, C at GATE, leakage
     (run / "network_cells.sp").write_text(network_cells())
-    header_path = run / "header.spice"
-    header_path.write_text(header)
     y = parse_figures(
         ngspice(run, "network", network_deck(header_path, netlist)),
         ["i_leak"] + ADMITTANCE_FIGURES,
