@@ -52,6 +52,15 @@ LAYERS = {
     "NWell": (31, 0),
     "ThickGateOx": (44, 0),
 }
+# unit of a drain-junction diode (two 5 um fingers of nmosHV or pmosHV) as the kit's PCell draws it:
+# x from the unit's left Activ edge, and the width of the PCell's own Metal1 fingers
+HV_UNITS = {
+    "n": dict(pcell="nmosHV", l="0.45u", active=1.96, gates=((0.34, 0.79), (1.17, 1.62)),
+              sources=((-0.5, 0.23), (1.73, 2.46)), drain=(0.555, 1.405), pcell_metal=0.16),
+    "p": dict(pcell="pmosHV", l="0.4u", active=1.86, gates=((0.34, 0.74), (1.12, 1.52)),
+              sources=((-0.5, 0.23), (1.63, 2.36)), drain=(0.505, 1.355), pcell_metal=0.16),
+}
+
 # pin shapes and their text, on each metal
 PIN_DATATYPE = 2
 TEXT_DATATYPE = 25

@@ -40,13 +40,7 @@ STRAP_W = 12.0
 MARGIN = 0.5
 END_INSET = 0.3
 
-# unit geometry from the kit's PCells, x from the unit's left Activ edge
-DEVICES = {
-    "n": dict(pcell="nmosHV", l="0.45u", active=1.96, gates=((0.34, 0.79), (1.17, 1.62)),
-              sources=((-0.5, 0.23), (1.73, 2.46)), drain=(0.555, 1.405), pcell_metal=0.16),
-    "p": dict(pcell="pmosHV", l="0.4u", active=1.86, gates=((0.34, 0.74), (1.12, 1.52)),
-              sources=((-0.5, 0.23), (1.63, 2.36)), drain=(0.505, 1.355), pcell_metal=0.16),
-}
+DEVICES = kit.HV_UNITS
 
 CUT = {
     "Via1": (0.19, 0.22, 0.05), "Via2": (0.19, 0.22, 0.05), "Via3": (0.19, 0.22, 0.05),

@@ -21,12 +21,7 @@ RING_GAP = 1.2
 # the side taps stop short of the end taps, whose contact grid is offset
 CORNER_GAP = 0.4
 
-DEVICES = {
-    "n": dict(pcell="nmosHV", l="0.45u", active=1.96, gates=((0.34, 0.79), (1.17, 1.62)),
-              sources=((-0.5, 0.23), (1.73, 2.46)), drain=(0.555, 1.405)),
-    "p": dict(pcell="pmosHV", l="0.4u", active=1.86, gates=((0.34, 0.74), (1.12, 1.52)),
-              sources=((-0.5, 0.23), (1.63, 2.36)), drain=(0.505, 1.355)),
-}
+DEVICES = kit.HV_UNITS
 
 
 def via1(top, x1, y1, x2, y2):
