@@ -14,6 +14,47 @@ SHEET_MOHM = {
     "TopMetal2": 15,
 }
 
+# process specification, sheet resistance and thickness values: maximum sheet resistance
+# (mOhm per square) and thickness (nm) of each metal
+SHEET_MAX_MOHM = {
+    "Metal1": 135,
+    "Metal2": 103,
+    "Metal3": 103,
+    "Metal4": 103,
+    "Metal5": 103,
+    "TopMetal1": 21,
+    "TopMetal2": 14.5,
+}
+THICKNESS_NM = {
+    "Metal1": 420,
+    "Metal2": 490,
+    "Metal3": 490,
+    "Metal4": 490,
+    "Metal5": 490,
+    "TopMetal1": 2000,
+    "TopMetal2": 3000,
+}
+
+# first-order temperature coefficients in ppm/K about 27 C, from the same specification.
+# It gives none for contacts and vias, so each cut takes the coefficient of the metal above it,
+# the larger one at a hot corner.
+TC1_PPM = {
+    "Metal1": 3400,
+    "Metal2": 3500,
+    "Metal3": 3500,
+    "Metal4": 3500,
+    "Metal5": 3500,
+    "TopMetal1": 3700,
+    "TopMetal2": 3800,
+    "Cont": 3400,
+    "Via1": 3500,
+    "Via2": 3500,
+    "Via3": 3500,
+    "Via4": 3500,
+    "TopVia1": 3700,
+    "TopVia2": 3800,
+}
+
 # Ohm per cut
 CUT_OHM = {
     "Cont": 22.0,
