@@ -4,6 +4,8 @@ PYTHON_ENV := build/venv
 PYTHON := $(PYTHON_ENV)/bin/python
 CONFIGS := $(wildcard signoff/*.toml)
 DRAWN := pad_primary pad_secondary clamp ota_input_pair
+# the kit's pre_layout flag on merged MOS units (scripts/merge_units.py says why it is 1)
+PRE_LAYOUT := 1
 ifndef PYTHON_EXE
 PYTHON_EXE = $(error PYTHON_EXE must name a Python with the klayout module)
 endif
@@ -37,7 +39,7 @@ extracted: $(DRAWN:%=build/merged/%.spice)
 build/merged/%.spice: build/gds/%.gds circuits/%.sp scripts/merge_units.py signoff/%.toml | setup
 	signoff extract -D merged= signoff/$*.toml $*
 	mkdir -p build/merged
-	$(PYTHON) scripts/merge_units.py build/extracted/$*.spice --schematic circuits/$*.sp --cell $* -o $@
+	$(PYTHON) scripts/merge_units.py build/extracted/$*.spice --schematic circuits/$*.sp --cell $* --pre-layout $(PRE_LAYOUT) -o $@
 
 # each block's shortest bench at the crossings of the ranges, outside CI
 crossings: setup

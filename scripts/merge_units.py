@@ -17,6 +17,12 @@ SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1
 NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?[a-z]*$")
 TOLERANCE = 0.01
 
+# The kit's MOS models add the gate's fringe and overlap capacitance to its own contacts
+# when pre_layout=1, and expect an extractor to supply it when 0. Magic extracts only the
+# wiring, not that fringe, so every merged MOS keeps the kit's pre-layout capacitance, even
+# though Magic's own device lines say 0. This is the larger figure at the pad and on the loop.
+PRE_LAYOUT = 1
+
 
 class NetlistError(ValueError):
     pass
@@ -138,7 +144,7 @@ def series_chains(resistors, fixed):
     return chains
 
 
-def merge(schematic_text, extracted_text, cell):
+def merge(schematic_text, extracted_text, cell, pre_layout=PRE_LAYOUT):
     _, schematic_ports, schematic_body = subcircuit(schematic_text, cell)
     name, ports, body = subcircuit(extracted_text, cell)
     if [p.lower() for p in ports] != [p.lower() for p in schematic_ports]:
@@ -261,6 +267,7 @@ def merge(schematic_text, extracted_text, cell):
         live.update(nets)
     for units in wanted.values():
         for label, nets, model, params in units:
+            params = dict(params, pre_layout=str(pre_layout))
             keep = " ".join(f"{k}={v}" for k, v in params.items())
             out.append(f"{label} {' '.join(nets)} {model} {keep}")
             live.update(nets)
@@ -297,13 +304,15 @@ def main(argv=None):
     parser.add_argument("--schematic", required=True)
     parser.add_argument("--cell", required=True)
     parser.add_argument("-o", "--output", required=True)
+    parser.add_argument("--pre-layout", type=int, choices=(0, 1), default=PRE_LAYOUT,
+                        help="the kit's pre_layout flag on every merged MOS (default %(default)s)")
     args = parser.parse_args(argv)
     try:
         with open(args.schematic) as text:
             schematic = text.read()
         with open(args.extracted) as text:
             extracted = text.read()
-        netlist, summary = merge(schematic, extracted, args.cell)
+        netlist, summary = merge(schematic, extracted, args.cell, args.pre_layout)
     except (OSError, NetlistError, KeyError) as error:
         print(f"merge_units: {args.cell}: {error}", file=sys.stderr)
         return 1

@@ -19,13 +19,20 @@ def read(name):
 def test_fingers_merge_into_the_schematic_unit():
     netlist, summary = mu.merge(read("merge_schematic.sp"), read("merge_extracted.spice"), "pair_test")
     lines = netlist.splitlines()
-    assert "XD1 pad vss vss vss sg13_hv_nmos w=10u l=0.45u ng=2 m=2" in lines
+    assert "XD1 pad vss vss vss sg13_hv_nmos w=10u l=0.45u ng=2 m=2 pre_layout=1" in lines
     assert "XR1 pad mid vss rsil w=2u l=20u" in lines
     assert not any(line.startswith(("X0 ", "X4 ")) for line in lines)
     assert summary["dummies"] == 1
     # C1 hangs on a net no device reaches
     assert summary["kept_ff"] == pytest.approx(1.75)
     assert summary["dropped_ff"] == pytest.approx(0.05)
+
+
+def test_pre_layout_flag_on_every_merged_mos():
+    netlist, _ = mu.merge(read("merge_schematic.sp"), read("merge_extracted.spice"), "pair_test", pre_layout=0)
+    mos = [line for line in netlist.splitlines() if " sg13_hv_" in line]
+    assert mos == ["XD1 pad vss vss vss sg13_hv_nmos w=10u l=0.45u ng=2 m=2 pre_layout=0"]
+    assert "pre_layout" not in "".join(line for line in netlist.splitlines() if " rsil " in line)
 
 
 SEGMENTS = """.subckt pair_test PAD VSS
