@@ -1,4 +1,4 @@
-"""Model bench: block runs at the corner signoff gives, the model fitted to them and checked against the ac deck."""
+"""Model bench: block runs at the corner signoff gives, the model fitted to them, checked against the ac deck and drawn with mismatch."""
 
 import csv
 import json
@@ -8,6 +8,7 @@ import re
 import subprocess
 import sys
 import tomllib
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -18,8 +19,8 @@ import faiwick  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 SAMPLES = 200
 MC_SEED = 1
-OFFSET_COPIES = 40
-OFFSET_SEED = 7
+MISMATCH_SAMPLES = 40  # seeds 1 to 40
+FIT_RMS_MAX = 0.1  # log error of the OTA fit; the nominal fits read about 0.02
 FIT_BAND = (1e2, 1e9)  # Hz: the OTA fit, well past the loop's crossing near 100 MHz
 LUMP_FREQUENCY = 10e6  # Hz: capacitances read where the channel's bandwidth lies
 
@@ -89,16 +90,21 @@ def read_columns(path, vectors):
 # ---------------------------------------------------------------- decks
 
 
-def with_sections(header, **sections):
-    """The corner header with library sections swapped: mos_lv, mos_hv, res, cap -> section name."""
-    files = {"mos_lv": "cornerMOSlv.lib", "mos_hv": "cornerMOShv.lib", "res": "cornerRES.lib", "cap": "cornerCAP.lib"}
+# the corner libraries that carry a mismatch section; the diode library has none
+MISMATCH_LIBRARIES = ["cornerMOSlv.lib", "cornerMOShv.lib", "cornerRES.lib", "cornerCAP.lib", "cornerHBT.lib"]
+
+
+def with_mismatch(header):
+    """The corner header with each corner library's section swapped for its mismatch section."""
     lines = header.splitlines()
-    for key, section in sections.items():
-        hits = [k for k, line in enumerate(lines) if line.lower().startswith(".lib") and line.split()[1].endswith(files[key])]
+    for library in MISMATCH_LIBRARIES:
+        hits = [k for k, line in enumerate(lines) if line.lower().startswith(".lib") and line.split()[1].endswith(library)]
         if len(hits) != 1:
-            raise BenchError(f"header: {len(hits)} .lib lines for {files[key]}")
+            raise BenchError(f"header: {len(hits)} .lib lines for {library}")
         words = lines[hits[0]].split()
-        lines[hits[0]] = f"{words[0]} {words[1]} {section}"
+        if len(words) != 3 or words[2].endswith("_mismatch"):
+            raise BenchError(f"header: unexpected section line for {library}: {lines[hits[0]]}")
+        lines[hits[0]] = f"{words[0]} {words[1]} {words[2]}_mismatch"
     return "\n".join(lines) + "\n"
 
 
@@ -180,26 +186,41 @@ Rss vss 0 0.1
 """
 
 
-def includes(header_path, netlist):
-    return f".include {header_path}\n.include {netlist}\n"
+# circuit files under the channel's copies, beside the cells that signoff gives
+CHANNEL_FILES = [
+    "circuits/ota.sp",
+    "circuits/pad_network.sp",
+]
 
 
-def open_loop_deck(header_path, netlist, noise):
+def channel_includes(header_path, netlist, cells):
+    lines = [header_path, netlist, cells] + [ROOT / name for name in CHANNEL_FILES]
+    return "".join(f".include {line}\n" for line in lines)
+
+
+def feedback_elements(nets):
+    """XRF and XCF as circuits/tia.sp gives them, on the nets given for OUT, SUM and VSS."""
+    tia = subckt_lines(ROOT / "circuits/tia.sp", "tia")
+    lines = []
+    for name in ["XRF", "XCF"]:
+        words = tia[element(tia, name)].split()
+        lines.append(" ".join([words[0]] + [nets.get(word, word) for word in words[1:]]))
+    return "\n".join(lines) + "\n"
+
+
+def open_loop_deck(header_path, netlist, tag, noise):
     noise_lines = (
         "noise v(out) vinj dec 20 1k 10meg\n"
-        "setplot noise1\n"
+        "setplot previous\n"
         "wrdata en.txt inoise_spectrum\n"
         if noise
         else ""
     )
-    return f"""* model: OTA open loop on its real load
-{includes(header_path, netlist)}.include open_loop_cells.sp
-.include {ROOT}/circuits/ota.sp
-.include {ROOT}/circuits/pad_network.sp
-
+    return f"""* model: OTA open loop on its real load, with RF and CF alone beside it
+{channel_includes(header_path, netlist, "open_loop_cells.sp")}
 {SUPPLIES}
-* photodiode at 10 uA as in the ac deck, ADC load
-Iph pad vss dc 10u
+* photodiode dark for the offset, then at 10 uA as in the ac deck
+Iph pad vss dc 0
 Cpd pad vss 2p
 Cload out vss 2p
 
@@ -208,11 +229,23 @@ Vinj inj 0 dc 0 ac 1
 
 Xdut pad out vref vdd vss inj faiwick_open
 
+* RF and CF alone, OUT side at 0.45 V and SUM side at 0.35 V
+Vfo fb_out 0 dc 0.45 ac 1
+Vfs fb_sum 0 dc 0.35
+{feedback_elements({"OUT": "fb_out", "SUM": "fb_sum", "VSS": "0"})}
 .control
 set num_threads=1
 op
-let vout_dc = v(out)
-echo vout_dc = $&vout_dc
+let v_os = v(xdut.xtia.gate_ota) - v(vref)
+let idd = -i(vdd)
+let rf = 0.1 / i(vfs)
+echo v_os = $&v_os
+echo idd = $&idd
+echo rf = $&rf
+alter iph dc = 10u
+op
+let vout_10ua = v(out) - v(vref)
+echo vout_10ua = $&vout_10ua
 ac dec 40 {FIT_BAND[0]:g} {FIT_BAND[1]:g}
 let a = -v(out) / v(xdut.xtia.gate_ota)
 let y = -i(vinj) / v(xdut.xtia.gate_ota)
@@ -220,7 +253,10 @@ let a_re = real(a)
 let a_im = imag(a)
 let y_re = real(y)
 let y_im = imag(y)
-wrdata open_loop.txt a_re a_im y_re y_im
+wrdata {tag}.txt a_re a_im y_re y_im
+ac lin 1 {LUMP_FREQUENCY:g} {LUMP_FREQUENCY:g}
+let cf = imag(i(vfs)) / (2 * pi * {LUMP_FREQUENCY:g})
+echo cf = $&cf
 {noise_lines}.endc
 .end
 """
@@ -257,9 +293,7 @@ X{k} pad{k} out{k} vref vdd vss gate{k} faiwick_net
 """
         )
     return f"""* model: RF, CF, C_sum, RS, C at GATE and leakage, the OTA taken out
-{includes(header_path, netlist)}.include network_cells.sp
-.include {ROOT}/circuits/pad_network.sp
-
+{channel_includes(header_path, netlist, "network_cells.sp")}
 {SUPPLIES}
 {"".join(copies)}
 .control
@@ -275,63 +309,10 @@ ac lin 1 {LUMP_FREQUENCY:g} {LUMP_FREQUENCY:g}
 """
 
 
-def feedback_elements():
-    """XRF and XCF as circuits/tia.sp gives them, on nodes out, sum and the substrate 0."""
-    tia = subckt_lines(ROOT / "circuits/tia.sp", "tia")
-    nets = {"OUT": "out", "SUM": "sum", "VSS": "0"}
-    lines = []
-    for name in ["XRF", "XCF"]:
-        words = tia[element(tia, name)].split()
-        lines.append(" ".join([words[0]] + [nets.get(word, word) for word in words[1:]]))
-    return "\n".join(lines) + "\n"
-
-
-def spread_deck(header_path):
-    return f"""* model: RF and CF alone
-.include {header_path}
-
-Vo out 0 dc 0.45 ac 1
-Vs sum 0 dc 0.35
-{feedback_elements()}
-.control
-set num_threads=1
-op
-let rf = 0.1 / i(vs)
-echo rf = $&rf
-ac lin 1 {LUMP_FREQUENCY:g} {LUMP_FREQUENCY:g}
-let cf = imag(i(vs)) / (2 * pi * {LUMP_FREQUENCY:g})
-echo cf = $&cf
-.endc
-.end
-"""
-
-
-def offset_deck(header_path, netlist):
-    followers = "\n".join(f"Xo{k} vref o{k} o{k} pb vdd 0 ota" for k in range(OFFSET_COPIES))
-    echoes = "\n".join(f"let d{k} = v(o{k}) - v(vref)\necho vos_{k} = $&d{k}" for k in range(OFFSET_COPIES))
-    return f"""* model: OTA offset with mismatch, {OFFSET_COPIES} followers on one bias
-{includes(header_path, netlist)}.include {ROOT}/circuits/ota.sp
-
-Vdd vdd 0 {{vdd}}
-Vref vref 0 {{vref}}
-Xbias pb vdd 0 bias
-{followers}
-
-.control
-set num_threads=1
-op
-let idd = -i(vdd)
-echo idd = $&idd
-{echoes}
-.endc
-.end
-"""
-
-
 def ac_deck(header_path, netlist):
     body = (ROOT / "benches/ac.sp").read_text().replace("$ROOT", str(ROOT))
     title, rest = body.split("\n", 1)
-    return f"{title}\n{includes(header_path, netlist)}{rest}"
+    return f"{title}\n.include {header_path}\n.include {netlist}\n{rest}"
 
 
 def channel_from_json(data):
@@ -384,12 +365,62 @@ def ngspice(run, name, deck):
     return result.stdout
 
 
-def open_loop(run, header_path, netlist, tag, noise):
-    ngspice(run, f"open_loop_{tag}", open_loop_deck(header_path, netlist, noise))
-    os.replace(run / "open_loop.txt", run / f"open_loop_{tag}.txt")
-    f, columns = read_columns(run / f"open_loop_{tag}.txt", 4)
+@dataclass(frozen=True)
+class OpenLoop:
+    """One open-loop run: the OTA fitted, its input admittance, RF and CF alone, offset and supply."""
+
+    f: np.ndarray
+    y_ota: np.ndarray
+    ota: faiwick.Ota
+    fit_rms: float
+    v_os: float
+    idd: float
+    rf: float
+    cf: float
+    vout_10ua: float
+
+
+OPEN_LOOP_FIGURES = ["v_os", "idd", "rf", "cf", "vout_10ua"]
+
+
+def open_loop(run, header_path, netlist, tag, noise=False):
+    output = run / f"{tag}.txt"
+    output.unlink(missing_ok=True)
+    text = ngspice(run, tag, open_loop_deck(header_path, netlist, tag, noise))
+    try:
+        printed = parse_figures(text, OPEN_LOOP_FIGURES)
+    except BenchError as error:
+        raise BenchError(f"{tag}: {error}") from None
+    f, columns = read_columns(output, 4)
     ota, rms = faiwick.fit_ota(f, columns[:, 0] + 1j * columns[:, 1])
-    return f, columns[:, 2] + 1j * columns[:, 3], ota, rms
+    if rms > FIT_RMS_MAX:
+        raise BenchError(f"{tag}: the OTA fit is off by {rms:.3g} rms in log, more than {FIT_RMS_MAX}")
+    if not (printed["rf"] > 0 and printed["cf"] > 0) or abs(printed["v_os"]) > 0.2:
+        raise BenchError(f"{tag}: RF, CF or the offset is out of any sense, see {tag}.log")
+    return OpenLoop(f, columns[:, 2] + 1j * columns[:, 3], ota, rms, **printed)
+
+
+def mismatch_samples(run, header, netlist, nominal, count=MISMATCH_SAMPLES):
+    """count seeded open-loop runs with the corner's mismatch sections; any failed or odd run stops the bench."""
+    mismatch = with_mismatch(header)
+    samples = []
+    for seed in range(1, count + 1):
+        tag = f"open_loop_sample_{seed}"
+        path = run / f"header_sample_{seed}.spice"
+        path.write_text(with_seed(mismatch, seed))
+        try:
+            sample = open_loop(run, path, netlist, tag)
+        except ValueError as error:
+            raise BenchError(f"{tag}: {error}") from None
+        # A self-biased loop can settle elsewhere in an operating point, so supply and output must stay near
+        # nominal. The bias's own mismatch moves the supply by up to a fifth, so its bound is a factor of two.
+        if not 0.5 < sample.idd / nominal.idd < 2 or abs(sample.vout_10ua / nominal.vout_10ua - 1) > 0.1:
+            raise BenchError(
+                f"{tag}: supply {sample.idd * 1e3:.4g} mA and output {sample.vout_10ua * 1e3:.4g} mV "
+                f"against {nominal.idd * 1e3:.4g} mA and {nominal.vout_10ua * 1e3:.4g} mV nominal"
+            )
+        samples.append(sample)
+    return samples
 
 
 def lump(f, admittance, at):
@@ -398,25 +429,24 @@ def lump(f, admittance, at):
     return float(np.interp(np.log(at), np.log(f), c))
 
 
+def spread(values):
+    values = np.asarray(values, dtype=float)
+    return float(values.mean()), float(values.std(ddof=1))
+
+
 def main():
     run = Path(env("SIGNOFF_DIR"))
     header_path = Path(env("SIGNOFF_HEADER"))
     header = header_path.read_text()
     netlist = env("SIGNOFF_NETLIST")
     temp = float(env("SIGNOFF_TEMP"))
-    process = env("SIGNOFF_PROCESS")
     spiceinit(run)
 
-    # OTA open loop at the corner, with noise; and at ss and ff for the spread of f_u
+    # OTA open loop at the corner, with noise
     (run / "open_loop_cells.sp").write_text(open_loop_cells())
-    f, y_ota, ota, fit_rms = open_loop(run, header_path, netlist, process, noise=True)
-    unity = {process: ota.unity_frequency()}
-    for other in ["ss", "ff"]:
-        if other not in unity:
-            shifted = run / f"header_{other}.spice"
-            shifted.write_text(with_sections(header, mos_lv=f"mos_{other}", mos_hv=f"mos_{other}"))
-            unity[other] = open_loop(run, shifted, netlist, other, noise=False)[2].unity_frequency()
-    c_ota = lump(f, y_ota, LUMP_FREQUENCY)
+    nominal = open_loop(run, header_path, netlist, "open_loop_nominal", noise=True)
+    ota = nominal.ota
+    c_ota = lump(nominal.f, nominal.y_ota, LUMP_FREQUENCY)
     f_noise, en = read_columns(run / "en.txt", 1)
     en = en[:, 0]
 
@@ -436,22 +466,6 @@ def main():
         if not value > 0:
             raise BenchError(f"{name} reads {value:g}: not a positive value")
 
-    # process spread of RF and CF from the resistor and capacitor sections
-    spread_values = {}
-    for edge in ["bcs", "wcs"]:
-        path = run / f"header_{edge}.spice"
-        path.write_text(with_sections(header, res=f"res_{edge}", cap=f"cap_{edge}"))
-        spread_values[edge] = parse_figures(ngspice(run, f"spread_{edge}", spread_deck(path)), ["rf", "cf"])
-
-    # offset of the OTA with mismatch of the pair and mirror
-    path = run / "header_mismatch.spice"
-    path.write_text(with_seed(with_sections(header, mos_lv=f"mos_{process}_mismatch"), OFFSET_SEED))
-    names = [f"vos_{k}" for k in range(OFFSET_COPIES)]
-    offsets = parse_figures(ngspice(run, "offset", offset_deck(path, netlist)), names + ["idd"])
-    v_os = np.array([offsets[name] for name in names])
-    if np.any(np.abs(v_os) > 0.2) or offsets["idd"] < OFFSET_COPIES * 0.2e-3:
-        raise BenchError("offset: a follower is not in its operating point, see offset.log")
-
     # the transistors' own ac deck at this corner
     transistors = parse_figures(ngspice(run, "ac", ac_deck(header_path, netlist)), ["zt_kohm", "bw_mhz", "peaking_db"])
 
@@ -460,30 +474,50 @@ def main():
     noise = faiwick.integrated_noise(channel, f_noise, en)
     bw_error = 100 * abs(fig.bw_hz / 1e6 - transistors["bw_mhz"]) / transistors["bw_mhz"]
 
+    # local mismatch at this corner: RF and CF of each sample scaled onto the channel's own
+    samples = mismatch_samples(run, header, netlist, nominal)
+    zero_signs = {float(np.sign(sample.ota.z)) for sample in samples}
+    if len(zero_signs) != 1:
+        raise BenchError("the OTA's zero changes side between mismatch samples, so its logarithm cannot be drawn")
+    vectors = [
+        faiwick.parameter_vector(sample.ota, rf * sample.rf / nominal.rf, cf * sample.cf / nominal.cf, sample.v_os)
+        for sample in samples
+    ]
+    mean, covariance = faiwick.normal_fit(vectors)
     limits = read_limits()
-    spread = faiwick.Spread(
-        rf_rel=abs(spread_values["bcs"]["rf"] - spread_values["wcs"]["rf"]) / (6 * rf),
-        cf_rel=abs(spread_values["bcs"]["cf"] - spread_values["wcs"]["cf"]) / (6 * cf),
-        fu_rel=abs(unity["ff"] - unity["ss"]) / (6 * unity[process]),
-        v_os_mean=float(np.mean(v_os)),
-        v_os_sigma=float(np.std(v_os, ddof=1)),
-        i_leak=y["i_leak"],
+    drawn, passed = faiwick.monte_carlo(
+        channel, mean, covariance, zero_signs.pop(), y["i_leak"], limits, samples=SAMPLES, seed=MC_SEED
     )
-    samples, passed = faiwick.monte_carlo(channel, spread, limits, samples=SAMPLES, seed=MC_SEED)
 
+    unity = [sample.ota.unity_frequency() for sample in samples]
+    with open(run / "mismatch_samples.csv", "w", newline="") as out:
+        writer = csv.writer(out)
+        writer.writerow(["seed", "a0", "p1_hz", "p2_hz", "z_hz", "fu_hz", "fit_rms", "rf_ohm", "cf_f", "v_os_v", "idd_a"])
+        for seed, (sample, fu) in enumerate(zip(samples, unity), 1):
+            ota_hz = [sample.ota.p1 / (2 * np.pi), sample.ota.p2 / (2 * np.pi), sample.ota.z / (2 * np.pi), fu]
+            values = [sample.ota.a0, *ota_hz, sample.fit_rms, sample.rf, sample.cf, sample.v_os, sample.idd]
+            writer.writerow([seed] + [f"{value:.6g}" for value in values])
     with open(run / "mc_samples.csv", "w", newline="") as out:
         writer = csv.writer(out)
         writer.writerow(["sample", "bw_mhz", "peaking_db", "offset_mv", "zt_kohm", "pass"])
-        for k, (bw, peak, offset, zt, ok) in enumerate(samples):
+        for k, (bw, peak, offset, zt, ok) in enumerate(drawn):
             writer.writerow([k, f"{bw / 1e6:.4f}", f"{peak:.4f}", f"{offset * 1e3:.4f}", f"{zt / 1e3:.4f}", int(ok)])
+
+    v_os_mean, v_os_sigma = spread([sample.v_os for sample in samples])
+    bw_mean, bw_sigma = spread([row[0] for row in drawn])
+    peaking_mean, peaking_sigma = spread([row[1] for row in drawn])
+    offset_mean, offset_sigma = spread([row[2] for row in drawn])
     parameters = {
         "corner": env("SIGNOFF_CORNER"),
         "temp_c": temp,
         "a0": ota.a0, "p1_hz": ota.p1 / (2 * np.pi), "p2_hz": ota.p2 / (2 * np.pi), "z_hz": ota.z / (2 * np.pi),
-        "fit_rms_log": fit_rms, "fu_hz": unity,
+        "fit_rms_log": nominal.fit_rms, "fu_hz": ota.unity_frequency(),
         "rf_ohm": rf, "cf_f": cf, "c_sum_f": c_sum, "rs_ohm": rs, "c_ota_f": c_ota, "c_gate_f": c_gate,
-        "i_leak_a": y["i_leak"], "spread": spread.__dict__, "spread_runs": spread_values,
-        "v_os_v": v_os.tolist(), "limits": limits.__dict__,
+        "i_leak_a": y["i_leak"], "limits": limits.__dict__,
+        "mismatch": {
+            "samples": len(samples), "parameters": faiwick.PARAMETERS,
+            "mean": mean.tolist(), "covariance": covariance.tolist(),
+        },
         "transistors": transistors,
         "model": {"zt_ohm": fig.zt_ohm, "bw_hz": fig.bw_hz, "peaking_db": fig.peaking_db,
                   "gain_error": fig.gain_error, "noise_a": noise},
@@ -494,8 +528,9 @@ def main():
     print(f"p1_hz = {ota.p1 / (2 * np.pi):.6g}")
     print(f"p2_hz = {ota.p2 / (2 * np.pi):.6g}")
     print(f"z_hz = {ota.z / (2 * np.pi):.6g}")
-    print(f"fit_rms = {fit_rms:.4g}")
-    print(f"fu_mhz = {unity[process] / 1e6:.4g}")
+    print(f"fit_rms = {nominal.fit_rms:.4g}")
+    print(f"fu_mhz = {ota.unity_frequency() / 1e6:.4g}")
+    print(f"fu_sigma_pct = {100 * np.std(unity, ddof=1) / np.mean(unity):.4g}")
     print(f"rf_kohm = {rf / 1e3:.5g}")
     print(f"cf_ff = {cf * 1e15:.5g}")
     print(f"c_sum_ff = {c_sum * 1e15:.5g}")
@@ -506,11 +541,17 @@ def main():
     print(f"gain_error_ppm = {fig.gain_error * 1e6:.4g}")
     print(f"peaking_model_db = {fig.peaking_db:.4g}")
     print(f"noise_model_na = {noise * 1e9:.4g}")
-    print(f"offset_mean_mv = {spread.v_os_mean * 1e3:.4g}")
-    print(f"offset_sigma_mv = {spread.v_os_sigma * 1e3:.4g}")
+    print(f"offset_mean_mv = {v_os_mean * 1e3:.4g}")
+    print(f"offset_sigma_mv = {v_os_sigma * 1e3:.4g}")
     print(f"bw_model_mhz = {fig.bw_hz / 1e6:.5g}")
     print(f"bw_ac_mhz = {transistors['bw_mhz']:.5g}")
     print(f"bw_error_pct = {bw_error:.4g}")
+    print(f"mc_bw_mean_mhz = {bw_mean / 1e6:.5g}")
+    print(f"mc_bw_sigma_mhz = {bw_sigma / 1e6:.4g}")
+    print(f"mc_peaking_mean_db = {peaking_mean:.4g}")
+    print(f"mc_peaking_sigma_db = {peaking_sigma:.4g}")
+    print(f"mc_offset_mean_mv = {offset_mean * 1e3:.4g}")
+    print(f"mc_offset_sigma_mv = {offset_sigma * 1e3:.4g}")
     print(f"mc_pass = {passed}")
 
 

@@ -36,10 +36,6 @@ class Ota:
         y = np.log([magnitude[k - 1], magnitude[k]])
         return float(np.exp(x[0] - y[0] * (x[1] - x[0]) / (y[1] - y[0])))
 
-    def scaled(self, factor):
-        """The same OTA with its gain-bandwidth times factor (gm of the pair)."""
-        return replace(self, a0=self.a0 * factor)
-
 
 @dataclass(frozen=True)
 class Channel:
@@ -193,16 +189,36 @@ def fit_ota(f, gain):
     return ota, rms
 
 
-@dataclass(frozen=True)
-class Spread:
-    """One-sigma relative spreads and the offset distribution of one corner."""
+# one mismatch sample as the Monte Carlo draws it: logarithms of gains, poles and the zero's magnitude
+PARAMETERS = ["log_a0", "log_p1", "log_p2", "log_z", "log_rf", "log_cf", "v_os"]
 
-    rf_rel: float
-    cf_rel: float
-    fu_rel: float
-    v_os_mean: float
-    v_os_sigma: float
-    i_leak: float
+
+def parameter_vector(ota, rf, cf, v_os):
+    return np.array([np.log(ota.a0), np.log(ota.p1), np.log(ota.p2), np.log(abs(ota.z)), np.log(rf), np.log(cf), v_os])
+
+
+def sample_channel(nominal, x, zero_sign):
+    """The nominal channel with the OTA, RF and CF of one parameter vector."""
+    ota = Ota(a0=np.exp(x[0]), p1=np.exp(x[1]), p2=np.exp(x[2]), z=zero_sign * np.exp(x[3]))
+    return replace(nominal, ota=ota, rf=float(np.exp(x[4])), cf=float(np.exp(x[5])))
+
+
+def normal_fit(samples):
+    """Mean and covariance (n - 1) of the rows of samples, one row a sample."""
+    samples = np.asarray(samples, dtype=float)
+    if samples.ndim != 2 or samples.shape[0] <= samples.shape[1]:
+        raise ValueError("normal fit: needs more samples than parameters, one row a sample")
+    if not np.all(np.isfinite(samples)):
+        raise ValueError("normal fit: a parameter is not finite")
+    return samples.mean(axis=0), np.cov(samples, rowvar=False)
+
+
+def draw(mean, covariance, count, seed):
+    """count rows from the multivariate normal, seeded."""
+    covariance = np.asarray(covariance, dtype=float)
+    if not np.allclose(covariance, covariance.T) or np.linalg.eigvalsh(covariance).min() < -1e-12 * np.abs(covariance).max():
+        raise ValueError("draw: the covariance is not symmetric and positive semi-definite")
+    return np.random.default_rng(seed).multivariate_normal(mean, covariance, size=count)
 
 
 @dataclass(frozen=True)
@@ -212,21 +228,13 @@ class Limits:
     offset_max_v: float
 
 
-def monte_carlo(channel, spread, limits, samples=200, seed=1):
-    """Draw RF, CF, f_u and the offset; return one row a sample and the count that passes."""
-    rng = np.random.default_rng(seed)
+def monte_carlo(nominal, mean, covariance, zero_sign, i_leak, limits, samples=200, seed=1):
+    """Draw the mismatch parameters; return one row a sample and the count that passes."""
     rows = []
-    for _ in range(samples):
-        n_rf, n_cf, n_fu, n_os = rng.standard_normal(4)
-        rf = channel.rf * (1 + spread.rf_rel * n_rf)
-        sample = replace(
-            channel,
-            rf=rf,
-            cf=channel.cf * (1 + spread.cf_rel * n_cf),
-            ota=channel.ota.scaled(1 + spread.fu_rel * n_fu),
-        )
-        fig = figures(sample)
-        offset = output_offset(spread.v_os_mean + spread.v_os_sigma * n_os, spread.i_leak, rf)
+    for x in draw(mean, covariance, samples, seed):
+        channel = sample_channel(nominal, x, zero_sign)
+        fig = figures(channel)
+        offset = output_offset(x[6], i_leak, channel.rf)
         passed = (
             fig.bw_hz >= limits.bw_min_hz
             and fig.peaking_db <= limits.peaking_max_db

@@ -1,5 +1,8 @@
 """Known answers of the channel model and the reading of its block runs."""
 
+import importlib.util
+import os
+import subprocess
 import sys
 from pathlib import Path
 
@@ -165,16 +168,87 @@ def test_worst_refuses_nan_and_nothing():
 # Monte Carlo
 
 
+def test_normal_fit_known_answer():
+    rising = [[1.0, 2.0], [3.0, 6.0], [5.0, 10.0]]
+    mean, covariance = faiwick.normal_fit(rising)
+    assert mean.tolist() == pytest.approx([3.0, 6.0])
+    assert covariance.tolist() == [[pytest.approx(4.0), pytest.approx(8.0)], [pytest.approx(8.0), pytest.approx(16.0)]]
+    falling = [[1.0, 10.0], [3.0, 6.0], [5.0, 2.0]]
+    assert faiwick.normal_fit(falling)[1][0, 1] == pytest.approx(-8.0)
+
+
+@pytest.mark.parametrize("samples", [[[1.0, 2.0], [3.0, 6.0]], [[1.0, 2.0], [3.0, np.nan], [5.0, 1.0]]])
+def test_normal_fit_refuses_too_few_or_nan(samples):
+    with pytest.raises(ValueError):
+        faiwick.normal_fit(samples)
+
+
+# a known mean and covariance with cross terms of both signs (correlations 0.5 and -0.67)
+KNOWN_MEAN = np.array([1.0, -2.0, 0.5])
+KNOWN_COVARIANCE = np.array([[4e-4, 3e-4, 0.0], [3e-4, 9e-4, -2e-4], [0.0, -2e-4, 1e-4]])
+
+
+def agrees(rows, mean, covariance):
+    """Sample mean and covariance within four standard errors of the given ones, for the count of rows."""
+    count = len(rows)
+    got_mean, got_covariance = np.mean(rows, axis=0), np.cov(rows, rowvar=False)
+    variance = np.diag(covariance)
+    mean_ok = np.all(np.abs(got_mean - mean) <= 4 * np.sqrt(variance / count))
+    error = 4 * np.sqrt((np.outer(variance, variance) + covariance**2) / count)
+    return bool(mean_ok and np.all(np.abs(got_covariance - covariance) <= error))
+
+
+def test_draw_gives_back_its_covariance():
+    rows = faiwick.draw(KNOWN_MEAN, KNOWN_COVARIANCE, bench.SAMPLES, seed=1)
+    assert rows.shape == (bench.SAMPLES, 3)
+    assert agrees(rows, KNOWN_MEAN, KNOWN_COVARIANCE)
+    assert np.array_equal(rows, faiwick.draw(KNOWN_MEAN, KNOWN_COVARIANCE, bench.SAMPLES, seed=1))
+
+
+def test_the_tolerance_catches_a_doubled_or_flipped_covariance():
+    flipped = KNOWN_COVARIANCE.copy()
+    flipped[0, 1] = flipped[1, 0] = -KNOWN_COVARIANCE[0, 1]
+    for wrong in [2 * KNOWN_COVARIANCE, flipped]:
+        rows = faiwick.draw(KNOWN_MEAN, wrong, bench.SAMPLES, seed=1)
+        assert not agrees(rows, KNOWN_MEAN, KNOWN_COVARIANCE)
+
+
+def test_draw_refuses_a_covariance_that_is_none():
+    with pytest.raises(ValueError):
+        faiwick.draw([0.0, 0.0], [[1.0, 0.5], [0.4, 1.0]], 10, seed=1)
+    with pytest.raises(ValueError):
+        faiwick.draw([0.0, 0.0], [[1.0, 2.0], [2.0, 1.0]], 10, seed=1)
+
+
+def test_parameter_vector_round_trip():
+    ota = faiwick.Ota(a0=920.0, p1=TWO_PI * 81.7e3, p2=TWO_PI * 231e6, z=-TWO_PI * 1.76e9)
+    x = faiwick.parameter_vector(ota, 21.7e3, 0.766e-12, 0.5e-3)
+    assert x[3] == pytest.approx(np.log(TWO_PI * 1.76e9))
+    assert x[6] == 0.5e-3
+    channel = faiwick.sample_channel(plain_channel(ideal_ota()), x, zero_sign=-1.0)
+    assert channel.ota.z == pytest.approx(ota.z)
+    for name in ["a0", "p1", "p2"]:
+        assert getattr(channel.ota, name) == pytest.approx(getattr(ota, name))
+    assert (channel.rf, channel.cf) == (pytest.approx(21.7e3), pytest.approx(0.766e-12))
+
+
 def test_monte_carlo_is_repeatable_and_counts_the_offset():
-    channel = plain_channel(ideal_ota(), cf=0.7e-12)
+    nominal = plain_channel(ideal_ota(), cf=0.7e-12)
     limits = faiwick.Limits(bw_min_hz=10e6, peaking_max_db=1.0, offset_max_v=30e-3)
-    quiet = faiwick.Spread(0.01, 0.01, 0.01, v_os_mean=0.0, v_os_sigma=1e-3, i_leak=0.0)
-    rows, count = faiwick.monte_carlo(channel, quiet, limits, samples=20, seed=3)
-    again, _ = faiwick.monte_carlo(channel, quiet, limits, samples=20, seed=3)
+    mean = faiwick.parameter_vector(faiwick.Ota(1e9, 1e9, 1e15, 1e20), 20e3, 0.7e-12, 1e-3)
+    covariance = np.diag([1e-4, 1e-4, 1e-4, 0.0, 1e-4, 1e-4, 1e-8])
+    rows, count = faiwick.monte_carlo(nominal, mean, covariance, 1.0, 0.0, limits, samples=20, seed=3)
+    again, _ = faiwick.monte_carlo(nominal, mean, covariance, 1.0, 0.0, limits, samples=20, seed=3)
     assert rows == again and count == 20
+    # the feedback pole alone: 20 kOhm and 0.7 pF, 1 % sigma each
+    assert np.mean([row[0] for row in rows]) == pytest.approx(1 / (TWO_PI * 20e3 * 0.7e-12), rel=0.01)
     # a leakage of 2 uA through 20 kOhm puts every output 40 mV off
-    leaky = faiwick.Spread(0.01, 0.01, 0.01, v_os_mean=0.0, v_os_sigma=1e-3, i_leak=2e-6)
-    assert faiwick.monte_carlo(channel, leaky, limits, samples=20, seed=3)[1] == 0
+    assert faiwick.monte_carlo(nominal, mean, covariance, 1.0, 2e-6, limits, samples=20, seed=3)[1] == 0
+    # an offset sigma of 20 mV puts some outside 30 mV, not all
+    wide = covariance.copy()
+    wide[6, 6] = 20e-3**2
+    count = faiwick.monte_carlo(nominal, mean, wide, 1.0, 0.0, limits, samples=200, seed=3)[1]
+    assert 150 < count < 200
 
 
 # block-run output
@@ -228,18 +302,32 @@ def test_read_columns_fails_on_missing(tmp_path):
         bench.read_columns(tmp_path / "absent.txt", 1)
 
 
-def test_header_sections_swap_once():
-    header = (
-        "* corner\n.lib /kit/cornerMOSlv.lib mos_tt\n.lib /kit/cornerMOShv.lib mos_tt\n"
-        ".lib /kit/cornerRES.lib res_typ\n.option seed=1 method=gear\n"
-    )
-    swapped = bench.with_seed(bench.with_sections(header, mos_lv="mos_tt_mismatch", res="res_bcs"), 7)
-    assert ".lib /kit/cornerMOSlv.lib mos_tt_mismatch" in swapped
-    assert ".lib /kit/cornerMOShv.lib mos_tt\n" in swapped
-    assert ".lib /kit/cornerRES.lib res_bcs" in swapped
+HEADER = (
+    "* corner\n.lib /kit/cornerMOSlv.lib mos_ss\n.lib /kit/cornerMOShv.lib mos_ss\n"
+    ".lib /kit/cornerRES.lib res_bcs\n.lib /kit/cornerCAP.lib cap_bcs\n.lib /kit/cornerHBT.lib hbt_bcs\n"
+    ".lib /kit/cornerDIO.lib dio_ss\n.option seed=1 method=gear\n"
+)
+
+
+def test_header_takes_every_mismatch_section_and_the_seed():
+    swapped = bench.with_seed(bench.with_mismatch(HEADER), 7)
+    for line in ["cornerMOSlv.lib mos_ss_mismatch", "cornerMOShv.lib mos_ss_mismatch", "cornerRES.lib res_bcs_mismatch",
+                 "cornerCAP.lib cap_bcs_mismatch", "cornerHBT.lib hbt_bcs_mismatch", "cornerDIO.lib dio_ss\n"]:
+        assert line in swapped
     assert ".option seed=7 method=gear" in swapped
+
+
+@pytest.mark.parametrize(
+    "header",
+    [
+        HEADER.replace(".lib /kit/cornerCAP.lib cap_bcs\n", ""),  # a library missing
+        HEADER + ".lib /kit/cornerRES.lib res_wcs\n",  # twice
+        HEADER.replace("mos_ss\n.lib /kit/cornerMOShv", "mos_ss_mismatch\n.lib /kit/cornerMOShv"),  # already on
+    ],
+)
+def test_header_refuses_an_odd_corner(header):
     with pytest.raises(bench.BenchError):
-        bench.with_sections(header, cap="cap_bcs")
+        bench.with_mismatch(header)
 
 
 def test_open_loop_copy_follows_the_tia():
@@ -250,3 +338,83 @@ def test_open_loop_copy_follows_the_tia():
     for line in Path(bench.ROOT / "circuits/tia.sp").read_text().splitlines():
         if line.startswith(("XRF", "XCF", "XRFLT", "XCFLT")):
             assert line in text
+
+
+# mismatch sample runs, on a stand-in for ngspice
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+@pytest.fixture
+def fake_run(tmp_path, monkeypatch):
+    tools = tmp_path / "bin"
+    tools.mkdir()
+    fake = tools / "ngspice"
+    fake.write_text(f"#!/bin/sh\nexec {sys.executable} {CASES / 'fake_ngspice.py'} \"$@\"\n")
+    fake.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tools}:{os.environ['PATH']}")
+    monkeypatch.delenv("FAKE_NGSPICE_FAULT", raising=False)
+    run = tmp_path / "run"
+    run.mkdir()
+    (run / "header.spice").write_text(HEADER)
+    return run
+
+
+def fake_values():
+    spec = importlib.util.spec_from_file_location("fake_ngspice", CASES / "fake_ngspice.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module.sample_values
+
+
+def test_mismatch_samples_are_read_and_fitted_one_by_one(fake_run):
+    nominal = bench.open_loop(fake_run, fake_run / "header.spice", "cells.spice", "open_loop_nominal")
+    samples = bench.mismatch_samples(fake_run, HEADER, "cells.spice", nominal)
+    assert len(samples) == bench.MISMATCH_SAMPLES
+    known = fake_values()
+    for seed in [1, 17, 40]:
+        sample, values = samples[seed - 1], known(seed)
+        assert sample.ota.a0 == pytest.approx(values["a0"], rel=1e-4)
+        assert sample.ota.p2 == pytest.approx(values["p2"], rel=1e-3)
+        assert sample.ota.z == pytest.approx(values["z"], rel=1e-2)
+        assert sample.v_os == pytest.approx(values["v_os"], rel=1e-6)
+        assert sample.rf == pytest.approx(values["rf"], rel=1e-6)
+    assert ".option seed=17 " in (fake_run / "header_sample_17.spice").read_text()
+    assert "cornerMOSlv.lib mos_ss_mismatch" in (fake_run / "header_sample_17.spice").read_text()
+
+
+@pytest.mark.parametrize("fault", ["stop", "garbage", "nan", "missing", "off"])
+def test_a_failed_or_garbled_sample_stops_the_bench(fake_run, monkeypatch, fault):
+    nominal = bench.open_loop(fake_run, fake_run / "header.spice", "cells.spice", "open_loop_nominal")
+    monkeypatch.setenv("FAKE_NGSPICE_FAULT", f"{fault}:open_loop_sample_17")
+    with pytest.raises(bench.BenchError, match="sample_17"):
+        bench.mismatch_samples(fake_run, HEADER, "cells.spice", nominal)
+
+
+def run_bench(run, fault=""):
+    pdk = run.parent / "pdk/ihp-sg13g2/libs.tech/ngspice"
+    pdk.mkdir(parents=True)
+    (pdk / ".spiceinit").write_text("* kit settings\n")
+    environment = dict(
+        os.environ, PDK_ROOT=str(run.parent / "pdk"), SIGNOFF_DIR=str(run), SIGNOFF_HEADER=str(run / "header.spice"),
+        SIGNOFF_NETLIST="cells.spice", SIGNOFF_TEMP="-40", SIGNOFF_CORNER="slow_1p08V_m40C", FAKE_NGSPICE_FAULT=fault,
+    )
+    return subprocess.run(
+        [sys.executable, str(bench.ROOT / "model/bench.py")], env=environment, capture_output=True, text=True
+    )
+
+
+def test_bench_prints_the_yield(fake_run):
+    result = run_bench(fake_run)
+    assert result.returncode == 0, result.stderr
+    figures = bench.parse_figures(result.stdout, ["mc_pass", "bw_error_pct", "offset_sigma_mv"])
+    assert 0 <= figures["mc_pass"] <= bench.SAMPLES
+    assert figures["offset_sigma_mv"] == pytest.approx(0.7, rel=0.3)
+
+
+@pytest.mark.parametrize("fault", ["stop", "missing"])
+def test_bench_exits_non_zero_on_a_failed_sample(fake_run, fault):
+    result = run_bench(fake_run, f"{fault}:open_loop_sample_23")
+    assert result.returncode != 0
+    assert "open_loop_sample_23" in result.stderr
+    assert "mc_pass" not in result.stdout
