@@ -43,7 +43,7 @@ build/merged/%.spice: build/gds/%.gds circuits/%.sp scripts/merge_units.py signo
 crossings: setup
 	$(PYTHON) scripts/crossings.py
 
-# the model's 200 samples at the bandwidth row's worst corner, outside CI
+# the model's Monte Carlo beside the transistors' mismatch samples at two corners, outside CI
 monte-carlo: setup extracted
 	$(PYTHON) scripts/monte_carlo.py
 

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""The model's 200 samples at the bandwidth row's worst corner: doc/monte_carlo.png and doc/monte_carlo.csv."""
+"""The model's Monte Carlo beside the transistors' mismatch samples: doc/monte_carlo.csv and doc/monte_carlo.png."""
 
 import csv
 import subprocess
@@ -14,96 +14,147 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
-import faiwick  # noqa: E402
-from bench import read_limits  # noqa: E402
+from bench import SAMPLES, BenchError, parse_figures, read_limits  # noqa: E402
 
-CONFIG = "signoff/faiwick.toml"
 RUNS = ROOT / "build/signoff"
+MISMATCH_SAMPLES = 40
+
+# corner, the configuration that holds it
+CORNERS = [
+    ("slow_1p08V_m40C", "signoff/faiwick.toml"),
+    ("ss_1p08V_m40C_bcs", "signoff/crossings.toml"),
+]
+
+# printed name, transistors' bench, figure, unit
+FIGURES = [
+    ("bw_mhz", "ac", "bandwidth", "MHz"),
+    ("peaking_db", "ac", "peaking", "dB"),
+    ("offset_mv", "dc", "output offset", "mV"),
+]
 
 
-def corner_values(path, row):
-    """{corner: value} of one row in a values.csv that signoff leaves."""
-    path = Path(path)
-    if not path.is_file():
-        raise SystemExit(f"monte_carlo: no {path}")
-    values = {}
-    with open(path, newline="") as table:
-        for entry in csv.DictReader(table):
-            if entry.get("row") == row:
-                try:
-                    values[entry["where"]] = float(entry["value"])
-                except (KeyError, TypeError, ValueError):
-                    raise SystemExit(f"monte_carlo: {path}: unreadable value for {row}") from None
-    if not values:
-        raise SystemExit(f"monte_carlo: {path} has no {row} row")
-    return values
+def signoff_sim(config, bench, corner, *arguments):
+    subprocess.run(["signoff", "sim", config, bench, "--corner", corner, *arguments], cwd=ROOT, check=True)
 
 
-def read_samples(path):
+def bench_folder(config, bench):
+    return RUNS / f"{Path(config).stem}.sim.{bench}/spec/{bench}"
+
+
+def sample_figures(folder, corner, names, count=MISMATCH_SAMPLES):
+    """{name: values} over the run.log of each mismatch sample; every sample must print every name once."""
+    values = {name: [] for name in names}
+    for sample in range(1, count + 1):
+        log = Path(folder) / f"{corner}_sample_{sample}" / "run.log"
+        if not log.is_file():
+            raise SystemExit(f"monte_carlo: no {log}")
+        try:
+            printed = parse_figures(log.read_text(), names)
+        except BenchError as error:
+            raise SystemExit(f"monte_carlo: {log}: {error}") from None
+        for name in names:
+            values[name].append(printed[name])
+    return {name: np.array(column) for name, column in values.items()}
+
+
+def read_samples(path, count=SAMPLES):
     path = Path(path)
     if not path.is_file():
         raise SystemExit(f"monte_carlo: no {path}")
     with open(path, newline="") as table:
         rows = list(csv.DictReader(table))
-    if not rows:
-        raise SystemExit(f"monte_carlo: {path} holds no samples")
+    if len(rows) != count:
+        raise SystemExit(f"monte_carlo: {path} holds {len(rows)} samples, not {count}")
     columns = {}
     for name in ["bw_mhz", "peaking_db", "offset_mv", "zt_kohm", "pass"]:
         try:
             columns[name] = np.array([float(row[name]) for row in rows])
         except (KeyError, TypeError, ValueError):
             raise SystemExit(f"monte_carlo: {path}: column {name} unreadable") from None
+        if not np.all(np.isfinite(columns[name])):
+            raise SystemExit(f"monte_carlo: {path}: column {name} is not finite")
     return columns
 
 
-def signoff_sim(*arguments):
-    subprocess.run(["signoff", "sim", CONFIG, *arguments], cwd=ROOT, check=True)
+def summary(values):
+    """min, mean, sigma (n - 1) and max."""
+    values = np.asarray(values, dtype=float)
+    if values.size < 2 or not np.all(np.isfinite(values)):
+        raise SystemExit("monte_carlo: a figure needs two or more finite samples")
+    return values.min(), values.mean(), values.std(ddof=1), values.max()
+
+
+def corner_runs(corner, config):
+    """The model's draws and the transistors' mismatch samples at one corner."""
+    signoff_sim(config, "model", corner)
+    model = read_samples(bench_folder(config, "model") / corner / "mc_samples.csv")
+    transistors = {}
+    for bench in ["ac", "dc"]:
+        signoff_sim(config, bench, corner, "--samples", str(MISMATCH_SAMPLES))
+        names = [name for name, figure_bench, _, _ in FIGURES if figure_bench == bench]
+        transistors.update(sample_figures(bench_folder(config, bench), corner, names))
+    return model, transistors
+
+
+def limit_lines(limits):
+    return {
+        "bw_mhz": (f"at least {limits.bw_min_hz / 1e6:g}", lambda v: v >= limits.bw_min_hz / 1e6, [limits.bw_min_hz / 1e6]),
+        "peaking_db": (f"at most {limits.peaking_max_db:g}", lambda v: v <= limits.peaking_max_db, [limits.peaking_max_db]),
+        "offset_mv": (
+            f"within {limits.offset_max_v * 1e3:g}",
+            lambda v: np.abs(v) <= limits.offset_max_v * 1e3,
+            [-limits.offset_max_v * 1e3, limits.offset_max_v * 1e3],
+        ),
+    }
 
 
 def main():
-    signoff_sim("ac")
-    bandwidth = corner_values(RUNS / "faiwick.sim.ac/spec/values.csv", "bandwidth")
-    corner, lowest = faiwick.worst(bandwidth, "bandwidth")
-    print(f"bandwidth row's worst corner: {corner} ({lowest:.4g} MHz)")
+    limits = limit_lines(read_limits())
+    results = {corner: corner_runs(corner, config) for corner, config in CORNERS}
 
-    signoff_sim("model", "--corner", corner)
-    samples = read_samples(RUNS / f"faiwick.sim.model/spec/model/{corner}/mc_samples.csv")
-    count = len(samples["pass"])
-    passed = int(samples["pass"].sum())
-
-    limits = read_limits()
-    bw_min = limits.bw_min_hz / 1e6
-    peak_max = limits.peaking_max_db
-    offset_max = limits.offset_max_v * 1e3
-    rows = [
-        ("bw_mhz", "bandwidth", "MHz", f"at least {bw_min:g}", samples["bw_mhz"] >= bw_min),
-        ("peaking_db", "peaking", "dB", f"at most {peak_max:g}", samples["peaking_db"] <= peak_max),
-        ("offset_mv", "output offset", "mV", f"within {offset_max:g}", np.abs(samples["offset_mv"]) <= offset_max),
-        ("zt_kohm", "transimpedance at 100 kHz", "kOhm", "", None),
-    ]
     with open(ROOT / "doc/monte_carlo.csv", "w", newline="") as out:
+        names = " and ".join(corner for corner, _ in CORNERS)
+        out.write(f"# generated by scripts/monte_carlo.py (make monte-carlo) at {names}\n")
         writer = csv.writer(out)
-        writer.writerow(["# generated by scripts/monte_carlo.py (make monte-carlo); model, corner " + corner])
-        writer.writerow(["figure", "unit", "limit", "min", "mean", "sigma", "max", "samples meeting"])
-        for key, name, unit, limit, met in rows:
-            values = samples[key]
-            writer.writerow(
-                [name, unit, limit, f"{values.min():.4g}", f"{values.mean():.4g}", f"{values.std(ddof=1):.3g}",
-                 f"{values.max():.4g}", "" if met is None else f"{int(met.sum())} of {count}"]
-            )
-        writer.writerow(["all three rows", "", "", "", "", "", "", f"{passed} of {count}"])
+        writer.writerow(["corner", "figure", "unit", "limit", "source", "samples", "min", "mean", "sigma", "max", "meeting"])
+        for corner, (model, transistors) in results.items():
+            for key, _, name, unit in FIGURES:
+                limit, meets, _ = limits[key]
+                for source, values in [("transistors", transistors[key]), ("model", model[key])]:
+                    low, mean, sigma, high = summary(values)
+                    writer.writerow(
+                        [corner, name, unit, limit, source, len(values), f"{low:.4g}", f"{mean:.4g}", f"{sigma:.3g}",
+                         f"{high:.4g}", int(meets(values).sum())]
+                    )
 
-    figure, axes = plt.subplots(1, 3, figsize=(9, 2.8), dpi=100)
-    for axis, (key, name, unit, limit, _), bounds in zip(axes, rows, [(bw_min,), (peak_max,), (-offset_max, offset_max)]):
-        axis.hist(samples[key], bins=25, color="tab:blue")
-        for bound in bounds:
-            axis.axvline(bound, color="tab:red", linewidth=1)
-        axis.set_xlabel(f"{name} ({unit})")
-    axes[0].set_ylabel("samples")
-    figure.suptitle(f"Model Monte Carlo at {corner}: {passed} of {count} meet all three rows", fontsize=10)
+    for corner, (model, transistors) in results.items():
+        print(f"\n{corner}: mean and sigma, model ({SAMPLES} draws) beside transistors ({MISMATCH_SAMPLES} samples)")
+        for key, _, name, unit in FIGURES:
+            _, model_mean, model_sigma, _ = summary(model[key])
+            _, mean, sigma, _ = summary(transistors[key])
+            print(
+                f"  {name:14s} {unit:4s} model {model_mean:9.4g} sigma {model_sigma:8.3g}"
+                f"   transistors {mean:9.4g} sigma {sigma:8.3g}   sigma ratio {model_sigma / sigma:.2f}"
+            )
+        print(f"  mc_pass {int(model['pass'].sum())} of {len(model['pass'])}")
+
+    figure, axes = plt.subplots(len(CORNERS), len(FIGURES), figsize=(9, 2.4 * len(CORNERS)), dpi=100)
+    for row, (corner, (model, transistors)) in zip(axes, results.items()):
+        for axis, (key, _, name, unit) in zip(row, FIGURES):
+            edges = np.histogram_bin_edges(np.concatenate([model[key], transistors[key]]), bins=25)
+            axis.hist(model[key], bins=edges, density=True, color="tab:blue", alpha=0.6, label="model")
+            axis.hist(transistors[key], bins=edges, density=True, histtype="step", color="k", label="transistors")
+            for bound in limits[key][2]:
+                if edges[0] <= bound <= edges[-1]:
+                    axis.axvline(bound, color="tab:red", linewidth=1)
+            axis.set_xlabel(f"{name} ({unit})", fontsize=8)
+            axis.tick_params(labelsize=7)
+            axis.set_yticks([])
+        row[0].set_ylabel(corner, fontsize=8)
+    axes[0][0].legend(fontsize=7)
+    figure.suptitle("Mismatch at two corners: model draws (filled) and transistor samples (line)", fontsize=9)
     figure.tight_layout()
     figure.savefig(ROOT / "doc/monte_carlo.png")
-    print(f"mc_pass at {corner}: {passed} of {count}")
 
 
 if __name__ == "__main__":
