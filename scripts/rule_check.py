@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Worst margins of the kit's LU.b and wide-metal spacing rules on drawn cells."""
+"""Worst margins of the kit's LU.a, LU.b and wide-metal spacing rules on drawn cells."""
 
 import argparse
 import math
@@ -23,7 +23,7 @@ METALS = {
     "TopMetal2": (134, 0),
 }
 
-# LU.b
+# LU.a and LU.b
 LATCHUP_UM = 20.0
 # The tie region is grown by a polygon inscribed in a circle, so a distance reads at most
 # 0.008% high and never low.
@@ -73,7 +73,7 @@ def region(layout, top, layer):
     return db.Region(top.begin_shapes_rec(index)).merged()
 
 
-# LU.b
+# tie distances
 
 def disk(radius_dbu):
     points = [db.Point(round(radius_dbu * math.cos(2 * math.pi * k / CIRCLE_POINTS)),
@@ -89,8 +89,29 @@ def covered(targets, tie_pieces, radius_dbu):
     return (targets - grown).is_empty()
 
 
+def farthest(layout, targets, ties):
+    """Largest distance in um from any point of targets to the nearest tie."""
+    if ties.is_empty():
+        return math.inf
+
+    # convex pieces, since the Minkowski sum of a ring must keep its hole
+    tie_pieces = ties.decompose_convex_to_region()
+    span = (targets + ties).bbox()
+    high = max(1, math.ceil(math.hypot(span.width(), span.height())))
+    low = 0
+    if covered(targets, tie_pieces, low):
+        return 0.0
+    while high - low > 1:
+        middle = (low + high) // 2
+        if covered(targets, tie_pieces, middle):
+            high = middle
+        else:
+            low = middle
+    return high * layout.dbu
+
+
 def latchup_worst(layout, top):
-    """Largest distance in um from any N+ outside a well to the nearest tie, None when there is no such N+."""
+    """LU.b: largest distance in um from any N+ outside a well to the nearest tie, None when there is no such N+."""
     activ = region(layout, top, ACTIV)
     psd = region(layout, top, PSD)
     outside_well = region(layout, top, NWELL) + region(layout, top, PWELL_BLOCK)
@@ -100,23 +121,26 @@ def latchup_worst(layout, top):
     ties = (activ & psd) - outside_well
     if nplus.is_empty():
         return None
-    if ties.is_empty():
-        return math.inf
+    return farthest(layout, nplus, ties)
 
-    # convex pieces, since the Minkowski sum of a ring must keep its hole
-    tie_pieces = ties.decompose_convex_to_region()
-    span = (nplus + ties).bbox()
-    high = max(1, math.ceil(math.hypot(span.width(), span.height())))
-    low = 0
-    if covered(nplus, tie_pieces, low):
-        return 0.0
-    while high - low > 1:
-        middle = (low + high) // 2
-        if covered(nplus, tie_pieces, middle):
-            high = middle
-        else:
-            low = middle
-    return high * layout.dbu
+
+def well_tie_worst(layout, top):
+    """LU.a: largest distance in um from any P+ in an n-well to an N+ tie in the same well, None when no well holds P+."""
+    activ = region(layout, top, ACTIV)
+    psd = region(layout, top, PSD)
+    wells = region(layout, top, NWELL)
+    pplus = activ & psd & wells
+    ties = (activ - psd - region(layout, top, NSD_BLOCK)) & wells
+    if pplus.is_empty():
+        return None
+
+    worst = 0.0
+    for well in wells.each():
+        inside = db.Region(well)
+        targets = pplus & inside
+        if not targets.is_empty():
+            worst = max(worst, farthest(layout, targets, ties & inside))
+    return worst
 
 
 # wide-metal spacing
@@ -151,6 +175,15 @@ def check(path, top_name=None):
     # A check with nothing to measure gets a sentence without '=', which no reader can take
     # for a measured margin.
     lines = []
+
+    worst = well_tie_worst(layout, top)
+    if worst is None:
+        lines.append("lua: no P+ active in an n-well, nothing to measure")
+    else:
+        if math.isinf(worst):
+            lines.append("lua: P+ active in an n-well that has no well tie")
+        lines.append(("lua_worst_um", worst))
+        lines.append(("lua_margin_um", LATCHUP_UM - worst))
 
     worst = latchup_worst(layout, top)
     if worst is None:

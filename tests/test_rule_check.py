@@ -1,4 +1,4 @@
-"""Tests of our LU.b and wide-metal spacing check on small layouts of known answer."""
+"""Tests of our LU.a, LU.b and wide-metal spacing check on small layouts of known answer."""
 
 import math
 import subprocess
@@ -35,6 +35,18 @@ def write_gds(folder, boxes, name="cell"):
 
 def tie(x1, y1, x2, y2):
     return [(ACTIV, x1, y1, x2, y2), (PSD, x1 - 0.2, y1 - 0.2, x2 + 0.2, y2 + 0.2)]
+
+
+# P+ in a well, and its N+ well tie
+pplus = tie
+
+
+def well(x1, y1, x2, y2):
+    return [(NWELL, x1, y1, x2, y2)]
+
+
+def well_tie(x1, y1, x2, y2):
+    return [(ACTIV, x1, y1, x2, y2)]
 
 
 def run(*arguments):
@@ -82,6 +94,14 @@ def test_latchup_worst_point_inside_a_ring(tmp_path):
     assert values["lub_worst_um"] == pytest.approx(15.0, abs=TOLERANCE)
 
 
+@pytest.mark.parametrize("left, right", [(9.0, 4.0), (4.0, 9.0)])
+def test_latchup_worst_side(tmp_path, left, right):
+    # N+ on either side of a tie, its far edges left and right um from the tie
+    boxes = tie(0, 0, 1, 1) + [(ACTIV, -left, 0, -left + 1, 1), (ACTIV, right, 0, right + 1, 1)]
+    values = figures(run(write_gds(tmp_path, boxes)))
+    assert values["lub_worst_um"] == pytest.approx(max(left, right), abs=TOLERANCE)
+
+
 def test_latchup_violation_found(tmp_path):
     path = write_gds(tmp_path, tie(0, 0, 1, 1) + [(ACTIV, 20, 0, 25, 1)])
     values = figures(run(path))
@@ -104,6 +124,59 @@ def test_latchup_without_any_tie(tmp_path):
     assert values["lub_worst_um"] == math.inf
     assert values["lub_margin_um"] < 0
     assert "no substrate tie" in result.stdout
+
+
+# LU.a
+
+def test_well_tie_straight_distance(tmp_path):
+    boxes = well(-1, -1, 30, 3) + well_tie(0, 0, 1, 1) + pplus(9, 0, 10, 1)
+    result = run(write_gds(tmp_path, boxes))
+    values = figures(result)
+    assert values["lua_worst_um"] == pytest.approx(9.0, abs=TOLERANCE)
+    assert values["lua_margin_um"] == pytest.approx(11.0, abs=TOLERANCE)
+    # the well tie is N+ inside the well, so LU.b has nothing to measure
+    assert "lub: no N+ active outside an n-well" in result.stdout
+
+
+def test_well_tie_violation_found(tmp_path):
+    boxes = well(-1, -1, 30, 3) + well_tie(0, 0, 1, 1) + pplus(20, 0, 25, 1)
+    values = figures(run(write_gds(tmp_path, boxes)))
+    assert values["lua_worst_um"] == pytest.approx(24.0, abs=TOLERANCE)
+    assert values["lua_margin_um"] == pytest.approx(-4.0, abs=TOLERANCE)
+
+
+@pytest.mark.parametrize("first, second", [(9.0, 4.0), (4.0, 9.0)])
+def test_well_tie_worst_well(tmp_path, first, second):
+    # two wells, each with its tie at its left end and P+ whose far edge is first or second um from it
+    boxes = well(-1, -1, 15, 2) + well_tie(0, 0, 1, 1) + pplus(first, 0, first + 1, 1)
+    boxes += well(-1, 9, 15, 12) + well_tie(0, 10, 1, 11) + pplus(second, 10, second + 1, 11)
+    values = figures(run(write_gds(tmp_path, boxes)))
+    assert values["lua_worst_um"] == pytest.approx(max(first, second), abs=TOLERANCE)
+
+
+def test_well_tie_in_another_well_does_not_count(tmp_path):
+    # The tie of the upper well is nearer than 20 um, but the lower well has none.
+    boxes = well(-1, -1, 15, 2) + pplus(4, 0, 5, 1)
+    boxes += well(-1, 9, 15, 12) + well_tie(0, 10, 1, 11) + pplus(4, 10, 5, 11)
+    result = run(write_gds(tmp_path, boxes))
+    values = figures(result)
+    assert values["lua_worst_um"] == math.inf
+    assert values["lua_margin_um"] < 0
+    assert "lua: P+ active in an n-well that has no well tie" in result.stdout
+
+
+def test_well_tie_ignores_pplus_outside_wells(tmp_path):
+    result = run(write_gds(tmp_path, tie(0, 0, 1, 1) + [(ACTIV, 5, 0, 6, 1)]))
+    values = figures(result)
+    assert "lua_worst_um" not in values and "lua_margin_um" not in values
+    assert "lua: no P+ active in an n-well" in result.stdout
+
+
+def test_truncated_gds_fails(tmp_path):
+    path = write_gds(tmp_path, well(-1, -1, 30, 3) + well_tie(0, 0, 1, 1) + pplus(9, 0, 10, 1))
+    data = path.read_bytes()
+    path.write_bytes(data[: len(data) // 2])
+    assert_fails(run(path))
 
 
 # wide-metal spacing: a wide Metal2 line between two neighbours
