@@ -25,10 +25,10 @@ $(PYTHON_ENV)/.done: requirements.txt
 sim: setup extracted
 	signoff sim signoff/faiwick.toml channel --corner typ_1p20V_27C
 
-# drawn cells: build/gds/CELL.gds, the discharge-path figures, doc/layout_CELL.png
+# drawn cells: build/gds/CELL.gds, the discharge-path and current-density figures, doc/layout_CELL.png
 layout: $(DRAWN:%=build/gds/%.gds)
 
-build/gds/%.gds: layout/%.py layout/kit.py scripts/path_resistance.py
+build/gds/%.gds: layout/%.py layout/kit.py scripts/path_resistance.py scripts/path_parts.py scripts/current_density.py
 	$(PYTHON_EXE) layout/$*.py
 
 # Magic's extraction with the fingers merged back into the schematic's units
