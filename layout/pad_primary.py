@@ -8,19 +8,23 @@ import kit
 from kit import db
 
 sys.path.insert(0, os.path.join(kit.ROOT, "scripts"))
+import current_density as cd  # noqa: E402
+import path_parts as pp  # noqa: E402
 import path_resistance as pr  # noqa: E402
 
 CELL = "pad_primary"
 
-# unit arrays: 10 rows of 10 units, rows in mirrored pairs
-COLUMNS = 10
-ROWS = 10
+# unit arrays: columns by rows of units, rows in mirrored pairs
+D1N_SIZE = (10, 10)
+D1P_SIZE = (10, 10)
 PITCH = 3.2
 UNIT_H = 5.0
 SOURCE_BUS = 2.2
 DRAIN_BUS = 2.0
 PAIR_H = 2 * UNIT_H + SOURCE_BUS + DRAIN_BUS
-STACK_H = ROWS // 2 * PAIR_H + SOURCE_BUS
+
+# peak of a 2000 V HBM zap
+ZAP_MA = 1330.0
 
 # Every PAD shape couples to the rails, so the PAD stripes only reach a little way
 # into the rows and keep a wide gap to the rail stripes. The rail stripes take the
@@ -28,13 +32,24 @@ STACK_H = ROWS // 2 * PAIR_H + SOURCE_BUS
 DRAIN_REACH = 0.75
 STRIPE_GAP = 1.5
 SOURCE_REACH = UNIT_H - DRAIN_REACH - STRIPE_GAP
+# The drain finger fits between the gates at 0.29 um. Near the drain band, where it
+# carries most of a unit's current, it is twice as wide and overlaps the gates.
 DRAIN_FINGER = 0.29
+DRAIN_WIDE = 0.58
+WIDE_FROM = 3.5
 STRIPES = ["Metal2", "Metal3"]
 
+# Double rings: an inner ring RING_GAP from the array, an outer one RING_SPACE beyond it.
+# The ntap's buried layer reaches 0.24 um past its diffusion and must keep 0.5 um from P+ (NBL.f).
 RING = 1.0
 RING_GAP = 1.2
+RING_SPACE = 0.8
+WELL_EDGE = 0.3
 # the side taps stop short of the end taps, whose contact grid is offset
 CORNER_GAP = 0.4
+# ring ties on Metal4 and Metal5 run along the top and bottom, past the outer rings
+BAR_EDGE = 1.5
+SPINE_CLEAR = 0.8
 SPINE_W = 12.0
 STRAP_W = 12.0
 MARGIN = 0.5
@@ -88,51 +103,46 @@ def cuts(top, name, x1, y1, x2, y2):
     return nx * ny
 
 
-def parallel(*ohms):
-    return 1.0 / sum(1.0 / r for r in ohms)
-
-
-def sheet_ohm(metals, length, width, parallel_count=1):
-    """Several layers side by side over one run."""
-    return parallel(*[pr.strap_ohm(m, length, width, parallel_count) for m in metals])
-
-
-def count_contacts(layout, *arrays):
-    """Drain and source contacts of each array, from the unit's own Cont shapes."""
-    out = {}
-    for array in arrays:
-        unit = layout.cell(array.unit_index)
-        d1, d2 = array.dev["drain"]
-        drain = source = 0
-        for shape in unit.shapes(kit.layer(layout, "Cont")).each():
-            centre = shape.dbbox().center().x
-            if d1 < centre < d2:
-                drain += 1
-            else:
-                source += 1
-        out[array.kind] = {"drain": drain * COLUMNS * ROWS, "source": source * COLUMNS * ROWS}
-    return out
-
-
-def row_bottom(y0, row):
-    return y0 + SOURCE_BUS + row // 2 * PAIR_H + row % 2 * (UNIT_H + DRAIN_BUS)
+def unit_contacts(layout, array):
+    """Drain and source contacts of one unit, and the share of each finger's contacts beyond its narrow part."""
+    unit = layout.cell(array.unit_index)
+    d1, d2 = array.dev["drain"]
+    drain = source = drain_narrow = source_narrow = 0
+    for shape in unit.shapes(kit.layer(layout, "Cont")).each():
+        centre = shape.dbbox().center()
+        if d1 < centre.x < d2:
+            drain += 1
+            drain_narrow += centre.y < WIDE_FROM
+        else:
+            source += 1
+            source_narrow += centre.y > SOURCE_REACH
+    return {"drain": drain, "source": source,
+            "drain_narrow": drain_narrow / drain, "source_narrow": source_narrow / source}
 
 
 class Array:
     """One D1 array: units, gate ties, M1 fingers and bands, Via1, and its stripes."""
 
-    def __init__(self, top, kind, x0, y0):
+    def __init__(self, top, kind, size, x0, y0):
         self.top = top
         self.kind = kind
         self.dev = DEVICES[kind]
+        self.columns, self.rows = size
+        if self.rows % 2:
+            raise ValueError(f"D1{kind}: rows come in mirrored pairs, got {self.rows}")
+        self.units = self.columns * self.rows
         self.x0 = x0
         self.y0 = y0
-        self.x1 = x0 + (COLUMNS - 1) * PITCH + self.dev["active"]
+        self.x1 = x0 + (self.columns - 1) * PITCH + self.dev["active"]
+        self.height = self.rows // 2 * PAIR_H + SOURCE_BUS
         self.count = {"drain": {}, "source": {}}
+
+    def row_bottom(self, row):
+        return self.y0 + SOURCE_BUS + row // 2 * PAIR_H + row % 2 * (UNIT_H + DRAIN_BUS)
 
     def local(self, row, x1, y1, x2, y2):
         """A box in unit frame (source edge at 0, drain edge at 5) to the row's frame."""
-        bottom = row_bottom(self.y0, row)
+        bottom = self.row_bottom(row)
         if row % 2 == 0:
             return x1, bottom + y1, x2, bottom + y2
         return x1, bottom + UNIT_H - y2, x2, bottom + UNIT_H - y1
@@ -144,9 +154,9 @@ class Array:
         dev = self.dev
         unit = kit.pcell(layout, dev["pcell"], w="10u", l=dev["l"], ng=2)
         self.unit_index = unit.cell_index()
-        for row in range(ROWS):
-            bottom = row_bottom(self.y0, row)
-            for column in range(COLUMNS):
+        for row in range(self.rows):
+            bottom = self.row_bottom(row)
+            for column in range(self.columns):
                 x = self.x0 + column * PITCH
                 if row % 2 == 0:
                     trans = db.DTrans(db.DVector(x, bottom))
@@ -159,8 +169,8 @@ class Array:
         top = self.top
         d1, d2 = dev["drain"]
         centre = (d1 + d2) / 2
-        for row in range(ROWS):
-            for column in range(COLUMNS):
+        for row in range(self.rows):
+            for column in range(self.columns):
                 x = self.x0 + column * PITCH
 
                 # gate tie to the source band
@@ -170,11 +180,13 @@ class Array:
                     mid = x + (left + right) / 2
                     kit.box(top, "Cont", *self.local(row, mid - 0.08, -0.50, mid + 0.08, -0.34))
 
-                # Keep the drain finger narrow and off the gates: its sidewall to the
-                # source fingers is the largest part of the PAD wiring capacitance.
+                # Keep the drain finger narrow and off the gates where it can: its sidewall to
+                # the source fingers and its overlap of the gates are most of the PAD wiring.
                 left = x + centre - DRAIN_FINGER / 2
                 right = x + centre + DRAIN_FINGER / 2
                 kit.box(top, "Metal1", *self.local(row, left, 0.0, right, UNIT_H + 0.3))
+                kit.box(top, "Metal1", *self.local(row, x + centre - DRAIN_WIDE / 2, WIDE_FROM,
+                                                   x + centre + DRAIN_WIDE / 2, UNIT_H + 0.3))
                 n = cuts(top, "Via1", *self.local(row, left, UNIT_H - DRAIN_REACH, right, UNIT_H))
                 self.add("drain", "Via1", n)
 
@@ -187,25 +199,26 @@ class Array:
     def bands(self):
         """M1 bands between rows: (side, y1, y2) over the units."""
         out = []
-        for k in range(ROWS // 2 + 1):
+        for k in range(self.rows // 2 + 1):
             y = self.y0 + k * PAIR_H
             out.append(("source", y + 0.25, y + SOURCE_BUS - 0.25))
-        for k in range(ROWS // 2):
-            y = row_bottom(self.y0, 2 * k) + UNIT_H
+        for k in range(self.rows // 2):
+            y = self.row_bottom(2 * k) + UNIT_H
             out.append(("drain", y + 0.25, y + DRAIN_BUS - 0.25))
         return out
 
     def stripes(self, bottom, top):
-        """M2 and M3 stripes: (side, y1, y2), PAD over the drain bands, rail over the rest."""
+        """M2 and M3 stripes: (side, y1, y2, rows fed), PAD over the drain bands, rail over the rest."""
         out = []
-        for k in range(ROWS // 2 + 1):
+        last = self.rows // 2
+        for k in range(last + 1):
             y = self.y0 + k * PAIR_H
             below = y - SOURCE_REACH if k > 0 else bottom
-            above = y + SOURCE_BUS + SOURCE_REACH if k < ROWS // 2 else top
-            out.append(("source", below, above))
-        for k in range(ROWS // 2):
-            y = row_bottom(self.y0, 2 * k) + UNIT_H
-            out.append(("drain", y - DRAIN_REACH, y + DRAIN_BUS + DRAIN_REACH))
+            above = y + SOURCE_BUS + SOURCE_REACH if k < last else top
+            out.append(("source", below, above, 1 if k in (0, last) else 2))
+        for k in range(last):
+            y = self.row_bottom(2 * k) + UNIT_H
+            out.append(("drain", y - DRAIN_REACH, y + DRAIN_BUS + DRAIN_REACH, 2))
         return out
 
 
@@ -213,7 +226,9 @@ def draw_stripe(array, side, x1, x2, y1, y2, cut_x1, cut_x2):
     """One stripe on Metal2 and Metal3, with its Via2 short of the strap or spine."""
     for metal in STRIPES:
         kit.box(array.top, metal, x1, y1, x2, y2)
-    array.add(side, "Via2", cuts(array.top, "Via2", cut_x1 + END_INSET, y1, cut_x2 - END_INSET, y2))
+    n = cuts(array.top, "Via2", cut_x1 + END_INSET, y1, cut_x2 - END_INSET, y2)
+    array.add(side, "Via2", n)
+    return n
 
 
 def tie_frame(top, x1, y1, x2, y2):
@@ -226,13 +241,46 @@ def tie_frame(top, x1, y1, x2, y2):
 
 
 def tap_ring(layout, top, tap, x1, y1, x2, y2):
-    """A ring of ptap1 or ntap1; the side taps stop short of the end taps."""
+    """A ring of ptap1 or ntap1 with its diffusion closed at the corners.
+
+    The side taps stop short of the end taps, because abutted taps put their contacts
+    too close (Cnt.b). Plain Activ, under pSD for a ptap, fills each gap.
+    """
     side = kit.pcell(layout, tap, w=f"{RING}u", l=f"{y2 - y1 - 2 * (RING + CORNER_GAP):.3f}u")
     end = kit.pcell(layout, tap, w=f"{x2 - x1:.3f}u", l=f"{RING}u")
     kit.place(top, end, x1, y1)
     kit.place(top, end, x1, y2 - RING)
     kit.place(top, side, x1, y1 + RING + CORNER_GAP)
     kit.place(top, side, x2 - RING, y1 + RING + CORNER_GAP)
+    for x in (x1, x2 - RING):
+        kit.box(top, "Activ", x, y1, x + RING, y2)
+        if tap == "ptap1":
+            kit.box(top, "pSD", x - 0.03, y1 - 0.03, x + RING + 0.03, y2 + 0.03)
+
+
+def well_ring(top, x1, y1, x2, y2):
+    """NWell under an ntap ring, WELL_EDGE beyond its diffusion on both sides."""
+    outer, inner = WELL_EDGE, RING + WELL_EDGE
+    kit.box(top, "NWell", x1 - outer, y1 - outer, x2 + outer, y1 + inner)
+    kit.box(top, "NWell", x1 - outer, y2 - inner, x2 + outer, y2 + outer)
+    kit.box(top, "NWell", x1 - outer, y1 - outer, x1 + inner, y2 + outer)
+    kit.box(top, "NWell", x2 - inner, y1 - outer, x2 + outer, y2 + outer)
+
+
+def grown(box, by):
+    x1, y1, x2, y2 = box
+    return x1 - by, y1 - by, x2 + by, y2 + by
+
+
+def ring_stack(top, metals, x1, x2, y1, y2):
+    """Cuts from a ring's Metal1 up to the last of metals, over one side of the ring."""
+    layers = ["Metal1"] + metals
+    inset = 0.08
+    for metal in metals[:-1]:
+        kit.box(top, metal, x1, y1 + inset, x2, y2 - inset)
+    for lower, upper in zip(layers, layers[1:]):
+        cut = {"Metal1": "Via1", "Metal2": "Via2", "Metal3": "Via3", "Metal4": "Via4"}[lower]
+        cuts(top, cut, x1 + END_INSET, y1 + inset, x2 - END_INSET, y2 - inset)
 
 
 def draw_spine(top, x1, y1, x2, y2):
@@ -249,21 +297,30 @@ def draw_spine(top, x1, y1, x2, y2):
 def main():
     layout, top = kit.new_layout(CELL)
 
-    # floor plan, left to right: VSS_P spine, D1n, PAD strap, D1p, VDD_P spine
+    # floor plan, left to right: VSS_P spine, D1n, PAD strap, D1p, VDD_P spine.
+    # The outer rings' far sides lie under the spines.
     ring_span = RING + RING_GAP
-    y0 = MARGIN + ring_span
-    n_x0 = MARGIN + SPINE_W + ring_span
-    d1n = Array(top, "n", n_x0, y0)
-    strap_x1 = d1n.x1 + ring_span + 1.0
+    double_span = ring_span + RING_SPACE + RING
+    bottom = MARGIN
+    y0 = bottom + BAR_EDGE + double_span
+    left_spine = (MARGIN, MARGIN + SPINE_W)
+    d1n = Array(top, "n", D1N_SIZE, left_spine[1] + ring_span, y0)
+    strap_x1 = d1n.x1 + double_span + 1.0
     strap_x2 = strap_x1 + STRAP_W
-    p_x0 = strap_x2 + 2.0 + ring_span
-    d1p = Array(top, "p", p_x0, y0)
+    d1p = Array(top, "p", D1P_SIZE, strap_x2 + 2.0 + double_span, y0)
     spine_x1 = d1p.x1 + ring_span + 0.5
-    cell_w = spine_x1 + SPINE_W + MARGIN
-    bottom = y0 - ring_span
-    height_top = y0 + STACK_H + ring_span
-    ring_x1 = d1n.x0 - ring_span
-    ring_x2 = d1n.x1 + ring_span
+    right_spine = (spine_x1, spine_x1 + SPINE_W)
+    cell_w = right_spine[1] + MARGIN
+
+    # both arrays' rings as tall as the taller array
+    stack_h = max(d1n.height, d1p.height)
+    ring_y1 = y0 - ring_span
+    ring_y2 = y0 + stack_h + ring_span
+    height_top = ring_y2 + RING_SPACE + RING + BAR_EDGE
+    n_inner = (d1n.x0 - ring_span, ring_y1, d1n.x1 + ring_span, ring_y2)
+    p_inner = (d1p.x0 - ring_span, ring_y1, d1p.x1 + ring_span, ring_y2)
+    n_outer = grown(n_inner, RING_SPACE + RING)
+    p_outer = grown(p_inner, RING_SPACE + RING)
 
     # units, gate ties and fingers
     for array in (d1n, d1p):
@@ -272,52 +329,57 @@ def main():
 
     # thick-oxide marker over each array
     for array in (d1n, d1p):
-        kit.box(top, "ThickGateOx", array.x0 - 0.62, y0 - 0.1, array.x1 + 0.62, y0 + STACK_H + 0.1)
+        kit.box(top, "ThickGateOx", array.x0 - 0.62, y0 - 0.1, array.x1 + 0.62, y0 + array.height + 0.1)
 
-    # D1n substrate ties: p+ ring on VSS_P and one strip in every source band
-    tie_frame(top, ring_x1, bottom, ring_x2, height_top)
-    tap_ring(layout, top, "ptap1", ring_x1, bottom, ring_x2, height_top)
+    # substrate ties on VSS_P: D1n's p+ ring and its strips in every source band, D1p's outer p+ ring
+    tap_ring(layout, top, "ptap1", *n_inner)
     strip_w = d1n.x1 - d1n.x0 + 0.6
     strip = kit.pcell(layout, "ptap1", w=f"{strip_w:.3f}u", l="0.6u")
-    for k in range(ROWS // 2 + 1):
+    for k in range(d1n.rows // 2 + 1):
         kit.place(top, strip, d1n.x0 - 0.3, y0 + k * PAIR_H + 0.8)
+    tap_ring(layout, top, "ptap1", *p_outer)
 
-    # D1p n-well with its n+ ring on VDD_P
-    well_x1 = d1p.x0 - ring_span
-    well_x2 = d1p.x1 + ring_span
-    kit.box(top, "NWell", well_x1 - 0.3, bottom - 0.3, well_x2 + 0.3, height_top + 0.3)
-    tie_frame(top, well_x1, bottom, well_x2, height_top)
-    tap_ring(layout, top, "ntap1", well_x1, bottom, well_x2, height_top)
+    # well ties on VDD_P: the n-well ring around D1n, and D1p's n+ ring inside its well
+    tap_ring(layout, top, "ntap1", *n_outer)
+    well_ring(top, *n_outer)
+    tap_ring(layout, top, "ntap1", *p_inner)
+    kit.box(top, "NWell", *grown(p_inner, WELL_EDGE))
 
-    # M1 bands: source bands reach both ring sides, drain bands stay inside
-    for array, x1, x2 in ((d1n, ring_x1, ring_x2), (d1p, well_x1, well_x2)):
+    for ring in (n_inner, n_outer, p_inner, p_outer):
+        tie_frame(top, *ring)
+
+    # M1 bands: source bands reach both sides of the inner ring, drain bands stay inside
+    for array, ring in ((d1n, n_inner), (d1p, p_inner)):
         for side, y1, y2 in array.bands():
             if side == "source":
-                kit.box(top, "Metal1", x1 + 0.2, y1, x2 - 0.2, y2)
+                kit.box(top, "Metal1", ring[0] + 0.2, y1, ring[2] - 0.2, y2)
                 array.add(side, "Via1", cuts(top, "Via1", array.x0 - 0.5, y1, array.x1 + 0.5, y2))
             else:
                 kit.box(top, "Metal1", array.x0 - 0.3, y1, array.x1 + 0.3, y2)
                 array.add(side, "Via1", cuts(top, "Via1", array.x0 - 0.3, y1, array.x1 + 0.3, y2))
 
-    # stripes: source ones into the rail spine, drain ones into the PAD strap
-    left_spine = (MARGIN, MARGIN + SPINE_W)
-    right_spine = (spine_x1, spine_x1 + SPINE_W)
+    # stripes: source ones into the rail spine, drain ones into the PAD strap.
+    # The end stripes stop at the inner ring, leaving the outer ring to its ties.
     runs = {}
     for array, spine, toward_strap in ((d1n, left_spine, True), (d1p, right_spine, False)):
-        for side, y1, y2 in array.stripes(bottom, height_top):
+        for side, y1, y2, rows in array.stripes(ring_y1, ring_y2):
             if side == "source":
                 x1, x2 = (spine[0], array.x1 + 0.6) if toward_strap else (array.x0 - 0.6, spine[1])
                 cut_x1, cut_x2 = (spine[1], x2) if toward_strap else (x1, spine[0])
             else:
                 x1, x2 = (array.x0 - 0.5, strap_x2) if toward_strap else (strap_x1, array.x1 + 0.5)
                 cut_x1, cut_x2 = (x1, strap_x1) if toward_strap else (strap_x2, x2)
-            draw_stripe(array, side, x1, x2, y1, y2, cut_x1, cut_x2)
-            runs.setdefault((array.kind, side), []).append((cut_x2 - cut_x1, y2 - y1))
+            via2 = draw_stripe(array, side, x1, x2, y1, y2, cut_x1, cut_x2)
+            # the part beyond the array carries the stripe's whole current
+            feed = cut_x2 - array.x1 if toward_strap == (side == "drain") else array.x0 - cut_x1
+            runs.setdefault((array.kind, side), []).append(
+                dict(feed=max(feed, 0.0), pickup=array.x1 - array.x0, width=y2 - y1, rows=rows, via2=via2))
 
     # PAD strap on the stripe layers only, from the first drain stripe to the last
-    drains = [(y1, y2) for side, y1, y2 in d1n.stripes(bottom, height_top) if side == "drain"]
-    strap_y1 = drains[0][0]
-    strap_y2 = drains[-1][1]
+    drains = [(y1, y2) for array in (d1n, d1p) for side, y1, y2, _ in array.stripes(ring_y1, ring_y2)
+              if side == "drain"]
+    strap_y1 = min(y1 for y1, _ in drains)
+    strap_y2 = max(y2 for _, y2 in drains)
     for metal in STRIPES:
         kit.box(top, metal, strap_x1, strap_y1, strap_x2, strap_y2)
     cuts(top, "Via2", strap_x1 + END_INSET, strap_y1, strap_x2 - END_INSET, strap_y2)
@@ -328,52 +390,129 @@ def main():
         "p": draw_spine(top, right_spine[0], bottom, right_spine[1], height_top),
     }
 
-    # ports: PAD on Metal3, where its current arrives, the rails on TopMetal1
+    # Outer ring ties along the top and bottom: VDD_P on Metal4 from its spine to D1n's
+    # n-well ring, VSS_P on Metal5 from its spine to D1p's p+ ring. Over D1p the Metal4
+    # bar stops at the inner ring to clear the VSS_P cut stack on the outer one.
+    n_stack = (left_spine[1] + SPINE_CLEAR, n_outer[2])
+    p_stack = (p_outer[0], right_spine[0] - SPINE_CLEAR)
+    vdd_turn = p_outer[0] - 1.0
+    inward = -(ring_span + SOURCE_BUS)
+    band_b = (RING_SPACE, RING_SPACE + RING)
+    edge = RING_SPACE + RING + BAR_EDGE
+    for outward in (lambda d: ring_y2 + d, lambda d: ring_y1 - d):
+        def span(near, far):
+            return sorted((outward(near), outward(far)))
+
+        kit.box(top, "Metal4", n_stack[0], span(inward, 0)[0], right_spine[0] + 1.0, span(inward, 0)[1])
+        kit.box(top, "Metal4", n_stack[0], span(0, edge)[0], vdd_turn, span(0, edge)[1])
+        kit.box(top, "Metal5", left_spine[1] - 1.0, span(inward, edge)[0], p_stack[1], span(inward, edge)[1])
+        ring_stack(top, ["Metal2", "Metal3", "Metal4"], *n_stack, *span(*band_b))
+        ring_stack(top, ["Metal2", "Metal3", "Metal4", "Metal5"], *p_stack, *span(*band_b))
+
+    # ports: PAD on Metal3 at the middle of its strap, where the pad frame feeds it; the rails on TopMetal1
     middle = (bottom + height_top) / 2
-    kit.label(top, "Metal3", "PAD", (strap_x1 + strap_x2) / 2, middle, size=2.0)
+    kit.label(top, "Metal3", "PAD", (strap_x1 + strap_x2) / 2, (strap_y1 + strap_y2) / 2, size=2.0)
     kit.label(top, "TopMetal1", "VSS_P", sum(left_spine) / 2, middle, size=2.0)
     kit.label(top, "TopMetal1", "VDD_P", sum(right_spine) / 2, middle, size=2.0)
 
     kit.write(layout, top)
+    print(f"{CELL}: {cell_w:.1f} x {height_top + MARGIN:.1f} um")
 
-    # discharge path, from the port labels outwards
+    contacts = {array.kind: unit_contacts(layout, array) for array in (d1n, d1p)}
+    path_figures(d1n, d1p, runs, spine_cuts, contacts, (strap_y1, strap_y2), (bottom, height_top))
+    current_figures(d1n, d1p, runs, spine_cuts, contacts)
+
+
+def path_figures(d1n, d1p, runs, spine_cuts, contacts, strap_span, spine_span):
+    """Discharge path from each port to the farthest unit, with its temperature coefficient."""
+
     # Every strap picks up its current evenly along its length, so its far end sees half the end-to-end drop.
     even = 0.5
-    contacts = count_contacts(layout, d1n, d1p)
     figures = {}
-    for array, name in ((d1n, "vss_to_pad_ohm"), (d1p, "pad_to_vdd_ohm")):
+    for array, name in ((d1n, "vss_to_pad"), (d1p, "pad_to_vdd")):
+        units = array.units
         parts = {
-            "pad strap": even * sheet_ohm(STRIPES, (strap_y2 - strap_y1) / 2, STRAP_W, 2),
-            "rail spine": even * sheet_ohm(SPINE, (height_top - bottom) / 2, SPINE_W, 2),
+            "pad strap": pp.scaled(pp.layers(STRIPES, (strap_span[1] - strap_span[0]) / 2, STRAP_W, 2), even),
+            "rail spine": pp.scaled(pp.layers(SPINE, (spine_span[1] - spine_span[0]) / 2, SPINE_W, 2), even),
         }
         # the stripes bring their current in on both Metal2 and Metal3, so the spine's Via2 is not in series
         for cut, count in spine_cuts[array.kind].items():
             if cut != "Via2":
-                parts[f"spine {cut}"] = pr.cuts_ohm(cut, count)
+                parts[f"spine {cut}"] = pp.cuts(cut, count)
         for side in ("drain", "source"):
-            stripes = runs[(array.kind, side)]
-            parts[f"{side} stripes"] = even * parallel(*[sheet_ohm(STRIPES, length, width) for length, width in stripes])
-            parts[f"{side} Cont"] = pr.cuts_ohm("Cont", contacts[array.kind][side])
+            stripes = [pp.series(*[part for part in (
+                pp.layers(STRIPES, run["feed"], run["width"]) if run["feed"] > 0 else None,
+                pp.scaled(pp.layers(STRIPES, run["pickup"], run["width"]), even)) if part])
+                for run in runs[(array.kind, side)]]
+            parts[f"{side} stripes"] = pp.parallel(*stripes)
+            parts[f"{side} Cont"] = pp.cuts("Cont", contacts[array.kind][side] * units)
             for cut, count in array.count[side].items():
-                parts[f"{side} {cut}"] = pr.cuts_ohm(cut, count)
-        units = COLUMNS * ROWS
-        parts["drain fingers"] = even * pr.strap_ohm("Metal1", UNIT_H - DRAIN_REACH, DRAIN_FINGER, units)
-        parts["source fingers"] = even * pr.strap_ohm("Metal1", UNIT_H - SOURCE_REACH, array.dev["pcell_metal"], 2 * units)
-        figures[name] = pr.series(*parts.values())
-        print(f"{name} = {figures[name]:.4f}")
-        for part, ohm in parts.items():
+                parts[f"{side} {cut}"] = pp.cuts(cut, count)
+        # Under an even pick-up over a finger of length L, a part from a to b from the far
+        # end carries (b^2 - a^2) / (2 L) of its full-current drop.
+        length = UNIT_H - DRAIN_REACH
+        parts["drain fingers"] = pp.series(
+            pp.scaled(pp.strap("Metal1", WIDE_FROM, DRAIN_FINGER, units), WIDE_FROM / (2 * length)),
+            pp.scaled(pp.strap("Metal1", length - WIDE_FROM, DRAIN_WIDE, units), (length + WIDE_FROM) / (2 * length)))
+        parts["source fingers"] = pp.scaled(
+            pp.strap("Metal1", UNIT_H - SOURCE_REACH, array.dev["pcell_metal"], 2 * units), even)
+        total = pp.series(*parts.values())
+        figures[f"{name}_ohm"] = total.ohm
+        figures[f"{name}_tc1_ppm"] = total.tc1_ppm
+        print(f"{name}_ohm = {total.ohm:.4f}, tc1 {total.tc1_ppm:.0f} ppm/K")
+        for part, value in parts.items():
             where, cut = part.split()
             count = ""
             if cut in pr.CUT_OHM:
                 if where == "spine":
                     count = f" ({spine_cuts[array.kind][cut]} cuts)"
                 elif cut == "Cont":
-                    count = f" ({contacts[array.kind][where]} cuts)"
+                    count = f" ({contacts[array.kind][where] * units} cuts)"
                 else:
                     count = f" ({array.count[where][cut]} cuts)"
-            print(f"  {part}: {1000 * ohm:.2f} mOhm{count}")
+            print(f"  {part}: {1000 * value.ohm:.2f} mOhm, {value.tc1_ppm:.0f} ppm/K{count}")
     pr.write_figures(os.path.join(kit.ROOT, "build", "gds", f"{CELL}.path"), figures)
-    print(f"{CELL}: {cell_w:.1f} x {height_top + MARGIN:.1f} um")
+
+
+def current_figures(d1n, d1p, runs, spine_cuts, contacts):
+    """Worst current density of each layer at the zap's peak, all of it through one array."""
+    tally = cd.Tally()
+    half = ZAP_MA / 2
+    tally.lines("pad strap, from its middle", STRIPES, half, STRAP_W)
+    tally.lines("rail spine, from its middle", SPINE, half, SPINE_W)
+    tally.line("rail spine at its port", "TopMetal1", half, SPINE_W)
+    for array in (d1n, d1p):
+        name = f"D1{array.kind}"
+        unit_ma = ZAP_MA / array.units
+        dev = array.dev
+        source_w = dev["sources"][0][1] - dev["sources"][0][0]
+        # A finger carries, at any point, the current of the contacts beyond it.
+        tally.line(f"{name} drain finger", "Metal1", unit_ma, DRAIN_WIDE)
+        tally.line(f"{name} drain finger, narrow part", "Metal1",
+                   unit_ma * contacts[array.kind]["drain_narrow"], DRAIN_FINGER)
+        tally.line(f"{name} source finger", "Metal1", unit_ma / 2, source_w)
+        tally.line(f"{name} source finger, narrow part", "Metal1",
+                   unit_ma / 2 * contacts[array.kind]["source_narrow"], dev["pcell_metal"])
+        # a band meets the units of two rows in each column
+        for side, y1, y2 in array.bands()[:1] + array.bands()[-1:]:
+            tally.line(f"{name} {side} band", "Metal1", 2 * unit_ma, y2 - y1)
+        for side in ("drain", "source"):
+            unit_contacts_count = contacts[array.kind][side]
+            tally.cuts(f"{name} {side} contacts of a unit", "Cont", unit_ma, unit_contacts_count)
+            tally.cuts(f"{name} {side} Via1 of a unit", "Via1", unit_ma,
+                       array.count[side]["Via1"] / array.units)
+            for run in runs[(array.kind, side)]:
+                stripe_ma = unit_ma * array.columns * run["rows"]
+                tally.lines(f"{name} {side} stripe", STRIPES, stripe_ma, run["width"])
+                tally.cuts(f"{name} {side} stripe Via2", "Via2", stripe_ma, run["via2"])
+        for cut, count in spine_cuts[array.kind].items():
+            if cut != "Via2":
+                tally.cuts(f"D1{array.kind} spine {cut}", cut, ZAP_MA, count)
+
+    print(f"current density at {ZAP_MA / 1000:.2f} A:")
+    for row in tally.report():
+        print(row)
+    pr.write_figures(os.path.join(kit.ROOT, "build", "gds", f"{CELL}.current"), tally.figures())
 
 
 if __name__ == "__main__":
