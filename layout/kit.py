@@ -61,6 +61,11 @@ HV_UNITS = {
               sources=((-0.5, 0.23), (1.63, 2.36)), drain=(0.505, 1.355), pcell_metal=0.16),
 }
 
+# Tap rings: the side taps stop short of the end taps, because abutted taps put their
+# contacts too close (Cnt.b). An n-well ring is drawn WELL_EDGE beyond its diffusion.
+CORNER_GAP = 0.4
+WELL_EDGE = 0.3
+
 # pin shapes and their text, on each metal
 PIN_DATATYPE = 2
 TEXT_DATATYPE = 25
@@ -125,3 +130,43 @@ def write(layout, top, picture=True):
         view.set_config("grid-visible", "false")
         view.save_image(os.path.join(ROOT, "doc", f"layout_{top.name}.png"), 800, 600)
     return path
+
+
+def grown(box, by):
+    x1, y1, x2, y2 = box
+    return x1 - by, y1 - by, x2 + by, y2 + by
+
+
+def tap_ring(layout, top, tap, x1, y1, x2, y2, width=1.0):
+    """A ring of ptap1 or ntap1 with its outer edge on the box and its diffusion closed at the corners.
+
+    Plain Activ, under pSD for a ptap, fills the gap at each corner.
+    """
+    side = pcell(layout, tap, w=f"{width}u", l=f"{y2 - y1 - 2 * (width + CORNER_GAP):.3f}u")
+    end = pcell(layout, tap, w=f"{x2 - x1:.3f}u", l=f"{width}u")
+    place(top, end, x1, y1)
+    place(top, end, x1, y2 - width)
+    place(top, side, x1, y1 + width + CORNER_GAP)
+    place(top, side, x2 - width, y1 + width + CORNER_GAP)
+    for x in (x1, x2 - width):
+        box(top, "Activ", x, y1, x + width, y2)
+        if tap == "ptap1":
+            box(top, "pSD", x - 0.03, y1 - 0.03, x + width + 0.03, y2 + 0.03)
+
+
+def tie_frame(top, x1, y1, x2, y2, width=1.0):
+    """Metal1 over a tap ring; the kit's taps leave a notch at each corner."""
+    inset = 0.08
+    box(top, "Metal1", x1 + inset, y1 + inset, x2 - inset, y1 + width - inset)
+    box(top, "Metal1", x1 + inset, y2 - width + inset, x2 - inset, y2 - inset)
+    box(top, "Metal1", x1 + inset, y1 + inset, x1 + width - inset, y2 - inset)
+    box(top, "Metal1", x2 - width + inset, y1 + inset, x2 - inset, y2 - inset)
+
+
+def well_ring(top, x1, y1, x2, y2, width=1.0):
+    """NWell under an ntap ring, WELL_EDGE beyond its diffusion on both sides."""
+    outer, inner = WELL_EDGE, width + WELL_EDGE
+    box(top, "NWell", x1 - outer, y1 - outer, x2 + outer, y1 + inner)
+    box(top, "NWell", x1 - outer, y2 - inner, x2 + outer, y2 + outer)
+    box(top, "NWell", x1 - outer, y1 - outer, x1 + inner, y2 + outer)
+    box(top, "NWell", x2 - inner, y1 - outer, x2 + outer, y2 + outer)

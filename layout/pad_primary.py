@@ -44,9 +44,6 @@ STRIPES = ["Metal2", "Metal3"]
 RING = 1.0
 RING_GAP = 1.2
 RING_SPACE = 0.8
-WELL_EDGE = 0.3
-# the side taps stop short of the end taps, whose contact grid is offset
-CORNER_GAP = 0.4
 # ring ties on Metal4 and Metal5 run along the top and bottom, past the outer rings
 BAR_EDGE = 1.5
 SPINE_CLEAR = 0.8
@@ -231,47 +228,6 @@ def draw_stripe(array, side, x1, x2, y1, y2, cut_x1, cut_x2):
     return n
 
 
-def tie_frame(top, x1, y1, x2, y2):
-    """Metal1 over a tap ring; the kit's taps leave a notch at each corner."""
-    inset = 0.08
-    kit.box(top, "Metal1", x1 + inset, y1 + inset, x2 - inset, y1 + RING - inset)
-    kit.box(top, "Metal1", x1 + inset, y2 - RING + inset, x2 - inset, y2 - inset)
-    kit.box(top, "Metal1", x1 + inset, y1 + inset, x1 + RING - inset, y2 - inset)
-    kit.box(top, "Metal1", x2 - RING + inset, y1 + inset, x2 - inset, y2 - inset)
-
-
-def tap_ring(layout, top, tap, x1, y1, x2, y2):
-    """A ring of ptap1 or ntap1 with its diffusion closed at the corners.
-
-    The side taps stop short of the end taps, because abutted taps put their contacts
-    too close (Cnt.b). Plain Activ, under pSD for a ptap, fills each gap.
-    """
-    side = kit.pcell(layout, tap, w=f"{RING}u", l=f"{y2 - y1 - 2 * (RING + CORNER_GAP):.3f}u")
-    end = kit.pcell(layout, tap, w=f"{x2 - x1:.3f}u", l=f"{RING}u")
-    kit.place(top, end, x1, y1)
-    kit.place(top, end, x1, y2 - RING)
-    kit.place(top, side, x1, y1 + RING + CORNER_GAP)
-    kit.place(top, side, x2 - RING, y1 + RING + CORNER_GAP)
-    for x in (x1, x2 - RING):
-        kit.box(top, "Activ", x, y1, x + RING, y2)
-        if tap == "ptap1":
-            kit.box(top, "pSD", x - 0.03, y1 - 0.03, x + RING + 0.03, y2 + 0.03)
-
-
-def well_ring(top, x1, y1, x2, y2):
-    """NWell under an ntap ring, WELL_EDGE beyond its diffusion on both sides."""
-    outer, inner = WELL_EDGE, RING + WELL_EDGE
-    kit.box(top, "NWell", x1 - outer, y1 - outer, x2 + outer, y1 + inner)
-    kit.box(top, "NWell", x1 - outer, y2 - inner, x2 + outer, y2 + outer)
-    kit.box(top, "NWell", x1 - outer, y1 - outer, x1 + inner, y2 + outer)
-    kit.box(top, "NWell", x2 - inner, y1 - outer, x2 + outer, y2 + outer)
-
-
-def grown(box, by):
-    x1, y1, x2, y2 = box
-    return x1 - by, y1 - by, x2 + by, y2 + by
-
-
 def ring_stack(top, metals, x1, x2, y1, y2):
     """Cuts from a ring's Metal1 up to the last of metals, over one side of the ring."""
     layers = ["Metal1"] + metals
@@ -319,8 +275,8 @@ def main():
     height_top = ring_y2 + RING_SPACE + RING + BAR_EDGE
     n_inner = (d1n.x0 - ring_span, ring_y1, d1n.x1 + ring_span, ring_y2)
     p_inner = (d1p.x0 - ring_span, ring_y1, d1p.x1 + ring_span, ring_y2)
-    n_outer = grown(n_inner, RING_SPACE + RING)
-    p_outer = grown(p_inner, RING_SPACE + RING)
+    n_outer = kit.grown(n_inner, RING_SPACE + RING)
+    p_outer = kit.grown(p_inner, RING_SPACE + RING)
 
     # units, gate ties and fingers
     for array in (d1n, d1p):
@@ -332,21 +288,21 @@ def main():
         kit.box(top, "ThickGateOx", array.x0 - 0.62, y0 - 0.1, array.x1 + 0.62, y0 + array.height + 0.1)
 
     # substrate ties on VSS_P: D1n's p+ ring and its strips in every source band, D1p's outer p+ ring
-    tap_ring(layout, top, "ptap1", *n_inner)
+    kit.tap_ring(layout, top, "ptap1", *n_inner)
     strip_w = d1n.x1 - d1n.x0 + 0.6
     strip = kit.pcell(layout, "ptap1", w=f"{strip_w:.3f}u", l="0.6u")
     for k in range(d1n.rows // 2 + 1):
         kit.place(top, strip, d1n.x0 - 0.3, y0 + k * PAIR_H + 0.8)
-    tap_ring(layout, top, "ptap1", *p_outer)
+    kit.tap_ring(layout, top, "ptap1", *p_outer)
 
     # well ties on VDD_P: the n-well ring around D1n, and D1p's n+ ring inside its well
-    tap_ring(layout, top, "ntap1", *n_outer)
-    well_ring(top, *n_outer)
-    tap_ring(layout, top, "ntap1", *p_inner)
-    kit.box(top, "NWell", *grown(p_inner, WELL_EDGE))
+    kit.tap_ring(layout, top, "ntap1", *n_outer)
+    kit.well_ring(top, *n_outer)
+    kit.tap_ring(layout, top, "ntap1", *p_inner)
+    kit.box(top, "NWell", *kit.grown(p_inner, kit.WELL_EDGE))
 
     for ring in (n_inner, n_outer, p_inner, p_outer):
-        tie_frame(top, *ring)
+        kit.tie_frame(top, *ring)
 
     # M1 bands: source bands reach both sides of the inner ring, drain bands stay inside
     for array, ring in ((d1n, n_inner), (d1p, p_inner)):
