@@ -95,10 +95,14 @@ class Tally:
         for metal, share in conductance_shares(metals).items():
             self.line(element, metal, share * current_ma, width_um)
 
-    def cuts(self, element, cut, current_ma, count):
+    def cuts(self, element, cut, current_ma, count, area_um2=None):
+        """Current per cut, shared evenly; a cut of another area counts as its share of a standard one."""
         if count < 1:
             raise ValueError(f"{element}: {count} cuts")
-        self._record(element, cut, current_ma / count)
+        standard = CUT_SIDE_UM[cut] ** 2
+        if area_um2 is not None and not area_um2 > 0:
+            raise ValueError(f"{element}: bad cut area {area_um2} um2")
+        self._record(element, cut, current_ma / count * standard / (area_um2 or standard))
 
     def figures(self):
         out = {}

@@ -69,6 +69,13 @@ def test_tally_keeps_the_worst(first, second):
     assert figures["cont_budget_ma_per_cut"] == pytest.approx(cd.cut_budget("Cont"))
 
 
+def test_long_cut_counts_as_standard_cuts():
+    # a 1.86 by 0.16 um contact bar carries as much as 11.6 square contacts
+    tally = cd.Tally()
+    tally.cuts("resistor head", "Cont", 3.0, 1, area_um2=1.86 * 0.16)
+    assert tally.figures()["cont_ma_per_cut"] == pytest.approx(3.0 / 11.625)
+
+
 def test_tally_refuses_bad_input():
     tally = cd.Tally()
     with pytest.raises(ValueError):
@@ -77,6 +84,8 @@ def test_tally_refuses_bad_input():
         tally.line("finger", "Metal1", -1.0, 0.29)
     with pytest.raises(ValueError):
         tally.cuts("drain", "Cont", 13.3, 0)
+    with pytest.raises(ValueError):
+        tally.cuts("head", "Cont", 3.0, 1, area_um2=0)
     with pytest.raises(KeyError):
         tally.line("finger", "Poly", 1.0, 1.0)
 
