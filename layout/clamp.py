@@ -8,8 +8,13 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(
 
 import klayout.db as db  # noqa: E402
 
+import current_density as cd  # noqa: E402
 import kit  # noqa: E402
-from path_resistance import cuts_ohm, series, strap_ohm, write_figures  # noqa: E402
+import path_parts as pp  # noqa: E402
+from path_resistance import write_figures  # noqa: E402
+
+# peak of a 2000 V HBM zap
+ZAP_MA = 1330.0
 
 # big device: 560 units of w=10u ng=2, ten rows of 56
 UNITS_PER_ROW = 56
@@ -393,30 +398,112 @@ kit.label(top, "TopMetal2", "VSS", stripe_x + span / 2, sum(vss_bar) / 2, 2.0)
 
 kit.write(layout, top)
 
+# stripes of each net and where the bars' ports sit, from the left end of the rows
+stripe_centres = {"VDD": [], "VSS": []}
+for number in range(STRIPES):
+    net = "VDD" if number % 2 == 0 else "VSS"
+    stripe_centres[net].append(number * (STRIPE + stripe_space) + STRIPE / 2)
+port_x = span / 2
+
+
+def collection(centres):
+    """Length of row that each stripe collects, and the longest run on one side of a stripe."""
+    bounds = [0.0] + [(left + right) / 2 for left, right in zip(centres, centres[1:])] + [span]
+    lengths = [high - low for low, high in zip(bounds, bounds[1:])]
+    sides = [max(centre - STRIPE / 2 - low, high - centre - STRIPE / 2)
+             for centre, low, high in zip(centres, bounds, bounds[1:])]
+    return lengths, max(sides)
+
+
+def bar_path(centres, shares):
+    """Drop along a bar from its port to its farthest stripe, per unit of current.
+
+    The bars have no cuts of their own, so the port's TopMetal2 alone carries the
+    current to the nearest stripe; beyond it the three bar metals are tied at every stripe.
+    """
+    worst = None
+    for side in (-1, 1):
+        beyond = sorted([(abs(centre - port_x), share) for centre, share in zip(centres, shares)
+                         if (centre - port_x) * side > 0])
+        parts, reached = [], 0.0
+        for index, (distance, _) in enumerate(beyond):
+            current = sum(share for _, share in beyond[index:])
+            metals = ["TopMetal2"] if index == 0 else BAR_METALS
+            parts.append(pp.scaled(pp.layers(metals, distance - reached, BAR), current))
+            reached = distance
+        if parts:
+            drop = pp.series(*parts)
+            if worst is None or drop.ohm > worst.ohm:
+                worst = drop
+    return worst
+
+
+BAR_METALS = ["Metal5", "TopMetal1", "TopMetal2"]
+STRAP_METALS = ["Metal2", "Metal3", "Metal4"]
+STRAP_WIDTH = 2.3
+drain_strips = ROWS * UNITS_PER_ROW
+source_strips = ROWS * (UNITS_PER_ROW + 1)
+
 # discharge path, one net after the other
 lateral_rows = ROWS * STRIPES  # strap runs between stripes, both sides of each stripe
 array_length = array_top - array_y
 gaps = {"VDD": vdd_bar[0] - array_top, "VSS": array_y - vss_bar[1]}
 figures, full_length = {}, {}
 for net in ("VDD", "VSS"):
-    parts = [cuts_ohm("Cont", counts[("Cont", net)]), cuts_ohm("Via1", counts[("Via1", net)])]
-    parts += [cuts_ohm(cut, counts[(cut, net)]) for cut in ("Via2", "Via3", "Via4", "TopVia1", "TopVia2")]
+    lengths, _ = collection(stripe_centres[net])
+    shares = [length / span for length in lengths]
+    parts = {cut: pp.cuts(cut, counts[(cut, net)])
+             for cut in ("Cont", "Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2")}
 
     # M1 strips over half a finger, then the stacked straps to the nearest stripe
-    parts.append(strap_ohm("Metal1", FINGER / 2, 0.29, parallel=ROWS * (UNITS_PER_ROW + (net == "VSS"))))
-    reach = STRIPE + stripe_space
-    straps = [strap_ohm(metal, reach, 2.3, parallel=lateral_rows) for metal in ("Metal2", "Metal3", "Metal4")]
-    parts.append(1 / sum(1 / value for value in straps))
-
-    def stripes_ohm(length):
-        layers = [strap_ohm(metal, length, STRIPE, parallel=STRIPES // 2) for metal in ("Metal5", "TopMetal1", "TopMetal2")]
-        return 1 / sum(1 / value for value in layers)
+    parts["strips"] = pp.strap("Metal1", FINGER / 2, 0.29, parallel=ROWS * (UNITS_PER_ROW + (net == "VSS")))
+    parts["straps"] = pp.layers(STRAP_METALS, STRIPE + stripe_space, STRAP_WIDTH, lateral_rows)
 
     # The farthest row sees the gap to its bar at the whole current, then half the array under an even feed.
-    figures[f"{net.lower()}_side_ohm"] = series(*parts, stripes_ohm(gaps[net] + array_length / 2))
-    full_length[net] = series(*parts, stripes_ohm(gaps[net] + array_length))
+    def stripes(length):
+        return pp.layers(BAR_METALS, length, STRIPE, STRIPES // 2)
+
+    parts["stripes"] = stripes(gaps[net] + array_length / 2)
+    parts["bar"] = bar_path(stripe_centres[net], shares)
+    total = pp.series(*parts.values())
+    name = f"{net.lower()}_side"
+    figures[f"{name}_ohm"] = total.ohm
+    figures[f"{name}_tc1_ppm"] = total.tc1_ppm
+    print(f"{name}_ohm = {total.ohm:.4f}, tc1 {total.tc1_ppm:.0f} ppm/K")
+    for part, value in parts.items():
+        count = f" ({counts[(part, net)]} cuts)" if (part, net) in counts else ""
+        print(f"  {part}: {1000 * value.ohm:.2f} mOhm, {value.tc1_ppm:.0f} ppm/K{count}")
+    full = dict(parts, stripes=stripes(gaps[net] + array_length))
+    full_length[net] = pp.series(*full.values()).ohm
 figures["vdd_to_vss_ohm"] = figures["vdd_side_ohm"] + figures["vss_side_ohm"]
-for name, value in figures.items():
-    print(f"{name} = {value:.4f}")
+print(f"vdd_to_vss_ohm = {figures['vdd_to_vss_ohm']:.4f}")
 print(f"vdd_to_vss_full_length_ohm = {full_length['VDD'] + full_length['VSS']:.4f}")
 write_figures(os.path.join(kit.ROOT, "build", "gds", "clamp.path"), figures)
+
+# current density at the zap's peak; a drain or inner source strip serves two channels
+tally = cd.Tally()
+strip_ma = ZAP_MA / drain_strips
+row_ma = ZAP_MA / ROWS
+for net, strips in (("VDD", drain_strips), ("VSS", source_strips)):
+    side = "drain" if net == "VDD" else "source"
+    lengths, one_side = collection(stripe_centres[net])
+    share = max(lengths) / span
+    tally.line(f"{side} strip", "Metal1", strip_ma, 0.29)
+    tally.cuts(f"{side} strip contacts", "Cont", strip_ma, counts[("Cont", net)] / strips)
+    tally.cuts(f"{side} strip Via1", "Via1", strip_ma, counts[("Via1", net)] / strips)
+    tally.lines(f"{net} row strap into a stripe", STRAP_METALS, row_ma * one_side / span, STRAP_WIDTH)
+    for cut in ("Via2", "Via3"):
+        tally.cuts(f"{net} row strap {cut}", cut, row_ma, counts[(cut, net)] / ROWS)
+    crossings = ROWS * len(stripe_centres[net])
+    tally.cuts(f"{net} strap to stripe Via4", "Via4", row_ma * share, counts[("Via4", net)] / crossings)
+    tally.lines(f"{net} stripe at its bar", BAR_METALS, ZAP_MA * share, STRIPE)
+    for cut in ("TopVia1", "TopVia2"):
+        tally.cuts(f"{net} stripe {cut}", cut, ZAP_MA * share, counts[(cut, net)] / len(stripe_centres[net]))
+    sides = [sum(length for centre, length in zip(stripe_centres[net], lengths) if (centre - port_x) * sign > 0)
+             for sign in (-1, 1)]
+    tally.line(f"{net} bar at its port", "TopMetal2", ZAP_MA * max(sides) / span, BAR)
+
+print(f"current density at {ZAP_MA / 1000:.2f} A:")
+for row in tally.report():
+    print(row)
+write_figures(os.path.join(kit.ROOT, "build", "gds", "clamp.current"), tally.figures())
