@@ -195,6 +195,7 @@ def main():
         figures[f"tail_to_{net.lower()}_ohm"] = ohm
         print(f"tail_to_{net.lower()}_ohm = {ohm:.4g}")
     write_figures(os.path.join(kit.ROOT, "build", "gds", "ota_input_pair.path"), figures)
+    print("current density: none, the pair carries no discharge current (RS and D2 hold its gates)")
 
 
 if __name__ == "__main__":
