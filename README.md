@@ -38,20 +38,39 @@ The pad network is two cells because a drawn cell can hold only one substrate ne
 
 ## Layout
 
-The four drawn cells are placed by short KLayout scripts in layout/, one a cell, from the kit's PCells (nmosHV, pmosHV, pmos, rsil, rppd, cmim, ptap1, ntap1) in regular arrays with straight straps. `make layout` writes build/gds/CELL.gds and the pictures below. Each script also prints the resistance of its discharge path, counting the straps' squares and every contact and via at Magic's worst values, and writes it beside the GDS for the loop test.
+The four drawn cells are placed by short KLayout scripts in layout/, one a cell, from the kit's PCells (nmosHV, pmosHV, pmos, rsil, rppd, cmim, ptap1, ntap1) in regular arrays with straight straps. `make layout` writes build/gds/CELL.gds and the pictures below. Each script also prints the resistance of its discharge path with its temperature coefficient, counting the straps' squares and every contact and via at Magic's worst values, and the worst current density of each metal and cut, and writes them beside the GDS (CELL.path, CELL.current).
 
 | cell | size | own row, worst of three corners | wiring | discharge path |
 |---|---|---|---|---|
-| pad_primary | 110.7 x 78.6 um | D1 drop at 1.33 A: 4.92 V (D1p) and 4.61 V (D1n), at most 5.0 V | 377 fF | PAD to VDD_P 0.192 Ohm, VSS_P to PAD 0.191 Ohm |
-| pad_secondary | 51.6 x 55.3 um | gate past a rail at 3 mA: 0.97 V, at most 1.0 V | 147 fF | |
-| clamp | 264.7 x 301.8 um | rails at 1.33 A: 2.37 V, at most 2.5 V | 2782 fF | VDD to VSS 0.094 Ohm |
+| pad_primary | 114.3 x 85.2 um | D1 drop at 1.33 A: 4.92 V (D1p) and 4.61 V (D1n), at most 5.0 V | 578 fF | PAD to VDD_P 0.202 Ohm, VSS_P to PAD 0.199 Ohm |
+| pad_secondary | 55.2 x 55.3 um | gate past a rail at 3 mA: 0.97 V, at most 1.0 V | 160 fF | |
+| clamp | 264.7 x 301.8 um | rails at 1.33 A: 2.37 V, at most 2.5 V | 2782 fF | VDD to VSS 0.125 Ohm |
 | ota_input_pair | 34.1 x 16.9 um | offset sigma of the pair, 30 samples: 0.34 mV, at most 1.0 mV | 83 fF | |
 
-D1n, D1p, the big clamp device and the input pair sit in their own guard rings, and the big arrays carry tie strips so that no N+ lies far from a substrate tie. The input pair is common-centroid (ABBA over BAAB) with a dummy finger at each end of each row. The path figures count the farthest unit of each strap, which sees half the strap's end-to-end drop. The pad_primary straps trade resistance for capacitance: PAD and rail metals share only Metal2 and Metal3, so each path is 0.19 Ohm rather than 0.09 Ohm, and the PAD wiring is 358 fF rather than 893 fF. The longest HBM loop (PTP) is 0.48 Ohm against 0.7 Ohm, and with these paths in series PS reads 7.15 V on hv at slow_1p08V_105C.
+Every device tied to a pad has the double ring of the kit's latch-up guidelines. D1n and D2n sit in a p+ ring on their substrate net inside an n-well ring on their cell's VDD net, and D1p and D2p have an n+ ring inside their well and a p+ ring on the substrate net outside it. The kit's taps cannot abut at a corner, so plain Activ (under pSD on a p+ ring) closes the diffusion there. The outer rings are tied across the cell: in pad_primary by bars along the top and bottom on Metal4 (VDD_P) and Metal5 (VSS_P), in pad_secondary by a Metal3 and a Metal2 run on the right. These rings add 8 fF of PAD wiring to pad_primary and 13 fF of wiring to pad_secondary. The big clamp device and the input pair keep their single rings, and the big arrays carry tie strips so that no N+ lies far from a substrate tie. The input pair is common-centroid (ABBA over BAAB) with a dummy finger at each end of each row.
+
+The path figures count the farthest unit of each strap, which sees half the strap's end-to-end drop, and the run beyond an array, which carries its whole current. The clamp's figure includes its bars from the TopMetal2 ports to the stripes (15 mOhm a side). Each element takes the kit's temperature coefficient of its metal, combined by resistance in series and by conductance side by side, which is exact to first order (about 3500 ppm/K on pad_primary and 3650 ppm/K on the clamp). The pad_primary straps trade resistance for capacitance: PAD and rail metals share only Metal2 and Metal3, so each path is 0.20 Ohm rather than 0.09 Ohm, and the PAD wiring is about 380 fF rather than 893 fF. The longest HBM loop (PTP) is 0.53 Ohm against 0.7 Ohm.
+
+The kit gives only DC current limits, which do not fit a 150 ns pulse, so the discharge path is held to our own budget: a quarter of the density that heats a line adiabatically from 105 C to its melting point (660 C) within the HBM pulse, whose I^2 integral equals its peak's over 75 ns (scripts/current_density.py). Each metal's resistivity is its maximum sheet resistance times its thickness, averaged over that range with the kit's temperature coefficient. A cut gets its drawn area at Metal1's density, the lowest of the stack, shared evenly over the cuts of one landing. The cells carrying the zap are judged at its 1.33 A peak and pad_secondary at the 3 mA that RS lets through D2 (the d2_clamp row's current). The input pair carries no discharge current. A finger carries at any point the current of the contacts beyond it, and metals tied along a run share its current by conductance.
+
+| layer | budget | pad_primary | pad_secondary | clamp |
+|---|---|---|---|---|
+| Metal1 | 39.8 mA/um | 32.8 (D1n drain finger, narrow part) | 3.6 | 8.2 (drain strip) |
+| Metal2, Metal3 | 48.8 mA/um | 38.0 (D1n drain stripe) | 3.0 | 3.5 |
+| Metal4, Metal5 | 48.8 mA/um | 6.2 | | 4.5 |
+| TopMetal1 | 215 mA/um | 55.4 (spine at its port) | | 22.1 |
+| TopMetal2 | 314 mA/um | | | 78.5 (VSS bar at its port) |
+| Cont | 2.43 mA a cut | 0.95 (D1n drain) | 0.26 | 0.17 |
+| Via1 | 3.42 mA a cut | 1.06 (D1p drain) | 0.20 | 0.47 |
+| Via2 to Via4 | 3.42 mA a cut | 0.42 | | 0.55 |
+| TopVia1 | 16.7 mA a cut | 1.03 | | 0.46 |
+| TopVia2 | 76.7 mA a cut | | | 2.73 |
+
+A D1 unit's two channels share one drain finger, which carries the unit's 13.3 mA. At the 0.29 um that fits between the gates that is 46 mA/um, so the finger is 0.58 um wide, overlapping the gates, from 3.5 um on, beyond 71% of its contacts. That costs 14 fF of PAD wiring, against 63 fF for a finger doubled over its whole length. No second metal fits over the finger, because the rail stripes cover the rows on Metal2 and Metal3.
 
 Each cell signs off in its own configuration (signoff/CELL.toml): the kit's KLayout DRC deck, LVS, extraction of capacitance, its own row, and our own rule measurement. Magic extracts each PCell finger by finger, which in the kit's models drops 0.6 to 0.8 V less at 1.33 A than the drawn unit, so scripts/merge_units.py merges the fingers (and series resistor segments) back into the schematic's units and keeps Magic's capacitors, and every configuration simulates that netlist (`make extracted`).
 
-scripts/rule_check.py measures two of the kit's rules on the drawn cells: LU.b (every N+ outside a well within 20 um of a substrate tie) and the spacing beside wide metal. The worst LU.b distance is 10.5 um (clamp), and the smallest wide-metal margin is 0.02 um (Mn.e in the clamp, M1.e in both pad cells). On a scratch layout of two Metal2 lines 0.8 um wide at 0.22 um the kit's own deck reported no Mn.e error, so these rows are the only check of that rule here. A planted fault (tests/faults/pad_primary_no_ties.patch) leaves out every D1n tie and must fail the kit's DRC, LVS and our LU.b row.
+scripts/rule_check.py measures three of the kit's rules on the drawn cells: LU.a (every P+ in an n-well within 20 um of an N+ tie in the same well), LU.b (every N+ outside a well within 20 um of a substrate tie) and the spacing beside wide metal. The worst LU.a distance is 15.9 um (D1p), the worst LU.b distance 10.5 um (clamp), and the smallest wide-metal margin is 0.02 um (Mn.e in the clamp, M1.e in both pad cells). On a scratch layout of two Metal2 lines 0.8 um wide at 0.22 um the kit's own deck reported no Mn.e error, so these rows are the only check of that rule here. A planted fault (tests/faults/pad_primary_no_ties.patch) leaves out every substrate tie of pad_primary, D1n's ring and strips and D1p's outer p+ ring, and must fail the kit's DRC, LVS and our LU.b row.
 
 ![pad_primary](doc/layout_pad_primary.png) ![pad_secondary](doc/layout_pad_secondary.png)
 ![clamp](doc/layout_clamp.png) ![ota_input_pair](doc/layout_ota_input_pair.png)

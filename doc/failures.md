@@ -52,7 +52,7 @@ These were met while the four cells were drawn. Each was found by the kit's DRC 
 
 **DRC that never finished (pad_primary).** The maximal deck in flat mode ran for more than 15 minutes on the first pad_primary, because its V*.b1 check (0.29 um spacing inside arrays larger than 3 by 3) grows with the square of the field size. Vias are now placed in columns of three with a 0.32 um gap, and the cell checks in about 20 s.
 
-**Notches at ring corners (every cell with a ring).** ptap1 and ntap1 stop their Metal1 short of their ends, so a side tap meeting an end tap leaves a 0.12 to 0.16 um notch (M1.b). A Metal1 frame or bar now covers each ring. Abutted taps also put their contact grids 0.165 um apart (Cnt.b) and left a 0.24 um pSD notch (pSD.b), so side taps now stop 0.4 um short of the end taps.
+**Notches at ring corners (every cell with a ring).** ptap1 and ntap1 stop their Metal1 short of their ends, so a side tap meeting an end tap leaves a 0.12 to 0.16 um notch (M1.b). A Metal1 frame or bar now covers each ring. Abutted taps also put their contact grids 0.165 um apart (Cnt.b) and left a 0.24 um pSD notch (pSD.b), so side taps now stop 0.4 um short of the end taps. The diffusion of a ring is closed across those gaps with plain Activ (and pSD on a p+ ring), which carries no contact and so meets neither rule.
 
 **N-well too tight around a thick-oxide tap (clamp).** An ntap inside ThickGateOx needs 0.62 um of NWell around it, and the PCell draws 0.24 um (NW.e1). The well is drawn 0.62 um beyond the ring.
 
@@ -73,6 +73,8 @@ These were met while the four cells were drawn. Each was found by the kit's DRC 
 **Half a row missed (input pair bench).** Values made with `let` before the second `op` were lost when the second `op` opened a new plot. They are carried across with `set` as in the padcap bench.
 
 **Two scripts loading the kit's PCells at once (planted fault).** signoff builds the copies for the three entries of the layout fault side by side, and the kit's PCell library writes its preprocessed modules under fixed names in the temporary folder, so one build removed another's file and stopped. Each load of the library now gets a temporary folder of its own. The drawn cells came out the same as before, compared shape by shape.
+
+**A planted fault that LVS no longer caught (pad_primary).** With D1p's outer p+ ring on VSS_P, a copy of pad_primary without D1n's ties still passed LVS, because that ring ties the substrate, and D1n's body with it, to VSS_P. The kit's LU.b check and our own still failed it. The fault now leaves out every substrate tie of the cell, D1p's outer ring too, and all three entries catch it.
 
 **Pad capacitance doubled by the straps (pad_primary).** The first pad_primary met its 0.1 Ohm path budget with PAD and rail stripes interleaved at close spacing on every metal from Metal2 to TopMetal2. Magic found 893 fF from PAD to the rails, so the channel read 1884 fF at typical against 950 fF on the schematic, with noise up from 5.95 to 6.90 nA. PAD and rail stripes now share only Metal2 and Metal3, with a 1.5 um gap, the PAD strap stays off the upper metals, and the rail spines alone use the top metals. The wiring fell to 358 fF and the channel to 1346 fF at typical. Each path now reads 0.19 Ohm, which the 0.7 Ohm loop allows.
 
