@@ -471,8 +471,8 @@ for net in ("VDD", "VSS"):
     figures[f"{name}_tc1_ppm"] = total.tc1_ppm
     print(f"{name}_ohm = {total.ohm:.4f}, tc1 {total.tc1_ppm:.0f} ppm/K")
     for part, value in parts.items():
-        count = f" ({counts[(part, net)]} cuts)" if (part, net) in counts else ""
-        print(f"  {part}: {1000 * value.ohm:.2f} mOhm, {value.tc1_ppm:.0f} ppm/K{count}")
+        note = f" ({counts[(part, net)]} cuts)" if (part, net) in counts else ""
+        print(f"  {part}: {1000 * value.ohm:.2f} mOhm, {value.tc1_ppm:.0f} ppm/K{note}")
     full = dict(parts, stripes=stripes(gaps[net] + array_length))
     full_length[net] = pp.series(*full.values()).ohm
 figures["vdd_to_vss_ohm"] = figures["vdd_side_ohm"] + figures["vss_side_ohm"]

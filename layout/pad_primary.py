@@ -453,8 +453,7 @@ def current_figures(d1n, d1p, runs, spine_cuts, contacts):
         for side, y1, y2 in array.bands()[:1] + array.bands()[-1:]:
             tally.line(f"{name} {side} band", "Metal1", 2 * unit_ma, y2 - y1)
         for side in ("drain", "source"):
-            unit_contacts_count = contacts[array.kind][side]
-            tally.cuts(f"{name} {side} contacts of a unit", "Cont", unit_ma, unit_contacts_count)
+            tally.cuts(f"{name} {side} contacts of a unit", "Cont", unit_ma, contacts[array.kind][side])
             tally.cuts(f"{name} {side} Via1 of a unit", "Via1", unit_ma,
                        array.count[side]["Via1"] / array.units)
             for run in runs[(array.kind, side)]:
