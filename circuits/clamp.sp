@@ -26,8 +26,9 @@ XRB BG VSS VSS rppd w=0.5u l=24u
 XCK VDD BG cap_cmim w=81.6u l=81.6u
 
 * big device
-* 5.6 mm: 2.37 V across the rails at 1.33 A (ss, 105 C), where 5 mm gave 2.51 V
-XBIG VDD BG VSS VSS sg13_hv_nmos w=10u l=0.45u ng=2 m=560
+* 6.7 mm: 2.18 V across the device at 1.33 A (ss, 105 C), 2.39 V with the cell's drawn
+* path in series; 5.6 mm read 2.59 V with its path
+XBIG VDD BG VSS VSS sg13_hv_nmos w=10u l=0.45u ng=2 m=672
 
 * rail decoupler
 * 60 pF takes the first 0.2 nC of a zap at 3.3 V, before the big device conducts

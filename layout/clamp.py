@@ -16,9 +16,9 @@ from path_resistance import write_figures  # noqa: E402
 # peak of a 2000 V HBM zap
 ZAP_MA = 1330.0
 
-# big device: 560 units of w=10u ng=2, ten rows of 56
+# big device: 672 units of w=10u ng=2, twelve rows of 56
 UNITS_PER_ROW = 56
-ROWS = 10
+ROWS = 12
 ROW_PITCH = 7.3
 ACTIVE_Y = 1.3
 FINGER = 5.0
