@@ -16,7 +16,7 @@ CELL = "pad_primary"
 
 # unit arrays: columns by rows of units, rows in mirrored pairs
 D1N_SIZE = (10, 10)
-D1P_SIZE = (10, 10)
+D1P_SIZE = (11, 10)
 PITCH = 3.2
 UNIT_H = 5.0
 SOURCE_BUS = 2.2
