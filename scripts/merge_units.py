@@ -45,8 +45,8 @@ def cards(text):
     return lines
 
 
-def subcircuit(text, name=None):
-    """Ports and element lines of the named subcircuit, or of the only one."""
+def subcircuits(text):
+    """Every subcircuit of a netlist by lower-case name: (name, ports, element lines)."""
     found = {}
     current = None
     for line in cards(text):
@@ -59,6 +59,8 @@ def subcircuit(text, name=None):
         elif head == ".ends":
             if current is None:
                 raise NetlistError(".ends with no .subckt")
+            if current[0].lower() in found:
+                raise NetlistError(f"subcircuit {current[0]} twice")
             found[current[0].lower()] = current
             current = None
         elif current is not None:
@@ -67,6 +69,12 @@ def subcircuit(text, name=None):
             raise NetlistError(f"element outside a subcircuit: {line!r}")
     if current is not None:
         raise NetlistError(f"subcircuit {current[0]} has no .ends")
+    return found
+
+
+def subcircuit(text, name=None):
+    """Ports and element lines of the named subcircuit, or of the only one."""
+    found = subcircuits(text)
     if name is None:
         if len(found) != 1:
             raise NetlistError(f"expected one subcircuit, found {sorted(found)}")
@@ -75,6 +83,36 @@ def subcircuit(text, name=None):
         raise NetlistError(f"no subcircuit {name}")
     name, ports, body = found[name.lower()]
     return name, ports, body
+
+
+def flatten(found, name, label="", nets=None, inside=()):
+    """Kit devices of a subcircuit with our own subcircuits expanded in place.
+
+    An inner net takes its instance's name as signoff writes it (x1/n becomes x1_n), and
+    a device its instance's label in front of its own (Xclamp_XBIG).
+    """
+    _, ports, body = found[name.lower()]
+    if name.lower() in inside:
+        raise NetlistError(f"subcircuit {name} instantiates itself")
+    outer = dict(zip([p.lower() for p in ports], nets or [p.lower() for p in ports]))
+    prefix = label.lower() + "_" if label else ""
+    devices = []
+    for line in body:
+        if line[0].lower() != "x":
+            continue
+        own, terminals, model, params = device(line)
+        terminals = [outer.get(net, prefix + net) for net in terminals]
+        full = f"{label}_{own}" if label else own
+        if model in found:
+            if "m" in params:
+                raise NetlistError(f"{full}: m= on our own subcircuit {model}")
+            child_ports = found[model][1]
+            if len(child_ports) != len(terminals):
+                raise NetlistError(f"{full}: {len(terminals)} nets for the {len(child_ports)} ports of {model}")
+            devices.extend(flatten(found, model, full, terminals, inside + (name.lower(),)))
+        else:
+            devices.append((full, terminals, model, params))
+    return devices
 
 
 def device(line):
@@ -139,7 +177,7 @@ def series_chains(resistors, fixed):
 
 
 def merge(schematic_text, extracted_text, cell):
-    _, schematic_ports, schematic_body = subcircuit(schematic_text, cell)
+    _, schematic_ports, _ = subcircuit(schematic_text, cell)
     name, ports, body = subcircuit(extracted_text, cell)
     if [p.lower() for p in ports] != [p.lower() for p in schematic_ports]:
         raise NetlistError(f"ports {ports} against the schematic's {schematic_ports}")
@@ -147,10 +185,7 @@ def merge(schematic_text, extracted_text, cell):
     # schematic units by terminal class
     wanted = collections.OrderedDict()
     schematic_resistors = []
-    for line in schematic_body:
-        if line[0].lower() != "x":
-            continue
-        label, nets, model, params = device(line)
+    for label, nets, model, params in flatten(subcircuits(schematic_text), cell):
         if model in RESISTOR_MODELS:
             schematic_resistors.append((label, nets, model, params))
             continue
@@ -294,13 +329,15 @@ def merge(schematic_text, extracted_text, cell):
 def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("extracted")
-    parser.add_argument("--schematic", required=True)
+    parser.add_argument("--schematic", required=True, nargs="+", help="the cell's file, then its children's")
     parser.add_argument("--cell", required=True)
     parser.add_argument("-o", "--output", required=True)
     args = parser.parse_args(argv)
     try:
-        with open(args.schematic) as text:
-            schematic = text.read()
+        schematic = ""
+        for path in args.schematic:
+            with open(path) as text:
+                schematic += text.read() + "\n"
         with open(args.extracted) as text:
             extracted = text.read()
         netlist, summary = merge(schematic, extracted, args.cell)

@@ -114,3 +114,53 @@ def test_command_fails_on_a_missing_file(tmp_path):
                     "--cell", "pair_test", "-o", str(tmp_path / "out.spice")])
     assert code == 1
     assert not (tmp_path / "out.spice").exists()
+
+
+def test_a_frame_flattens_its_children():
+    netlist, summary = mu.merge(read("merge_frame_schematic.sp"), read("merge_frame_extracted.spice"), "frame_test")
+    lines = netlist.splitlines()
+    # D1 of both pairs falls in one terminal class, so both units stand for the eight fingers
+    assert "Xleft_XD1 pad vss vss vss sg13_hv_nmos w=10u l=0.45u ng=2 m=2" in lines
+    assert "Xright_XD1 pad vss vss vss sg13_hv_nmos w=10u l=0.45u ng=2 m=2" in lines
+    assert "Xleft_XR1 pad xleft_mid vss rsil w=2u l=20u" in lines
+    assert "Xright_XR1 pad xright_mid vss rsil w=2u l=20u" in lines
+    assert "Xtimer_XRT vdd xtimer_rc vss rppd w=0.5u l=40u" in lines
+    assert "Xtimer_XN xtimer_rc xtimer_rc vss vss sg13_hv_nmos w=10u l=0.45u ng=2" in lines
+    assert not any(line.split()[0] in {f"X{n}" for n in range(14)} for line in lines if line[0] == "X")
+    assert summary["kept_ff"] == pytest.approx(7.0)
+
+
+def test_a_frame_with_too_few_fingers_fails():
+    extracted = read("merge_frame_extracted.spice").replace("X7 VSS VSS PAD VSS sg13_hv_nmos w=5u l=0.45u\n", "")
+    with pytest.raises(mu.NetlistError, match="drawn 35 um, schematic 40 um"):
+        mu.merge(read("merge_frame_schematic.sp"), extracted, "frame_test")
+
+
+def test_a_child_net_named_otherwise_fails():
+    extracted = read("merge_frame_extracted.spice").replace("xtimer_rc", "rc")
+    with pytest.raises(mu.NetlistError):
+        mu.merge(read("merge_frame_schematic.sp"), extracted, "frame_test")
+
+
+@pytest.mark.parametrize("change", [
+    ("Xtimer VDD VSS timer_test", "Xtimer VDD VSS timer_test m=2"),
+    ("Xtimer VDD VSS timer_test", "Xtimer VDD timer_test"),
+    ("XN RC RC BOT BOT sg13_hv_nmos w=10u l=0.45u ng=2", "XN RC RC BOT BOT timer_test"),
+], ids=["m on our own subcircuit", "too few nets", "a subcircuit inside itself"])
+def test_a_bad_hierarchy_fails(change):
+    schematic = read("merge_frame_schematic.sp").replace(*change)
+    with pytest.raises(mu.NetlistError):
+        mu.merge(schematic, read("merge_frame_extracted.spice"), "frame_test")
+
+
+def test_command_takes_the_children_from_more_files(tmp_path):
+    text = read("merge_frame_schematic.sp")
+    top, _, children = text.partition(".ends frame_test")
+    (tmp_path / "frame.sp").write_text(top + ".ends frame_test\n")
+    (tmp_path / "children.sp").write_text(children)
+    out = tmp_path / "out.spice"
+    arguments = [os.path.join(CASES, "merge_frame_extracted.spice"), "--cell", "frame_test", "-o", str(out),
+                 "--schematic", str(tmp_path / "frame.sp")]
+    assert mu.main(arguments) == 1
+    assert mu.main(arguments + [str(tmp_path / "children.sp")]) == 0
+    assert "Xtimer_XRT vdd xtimer_rc vss rppd w=0.5u l=40u" in out.read_text()
