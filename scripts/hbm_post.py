@@ -79,8 +79,11 @@ def read_raw(path):
     return names, data
 
 
-def read_devices(path):
-    """Terminals (d, g, s, b) of every sg13_lv and sg13_hv MOS in a flattened listing."""
+def read_devices(path, families=FAMILIES):
+    """Terminals (d, g, s, b) of every sg13_lv and sg13_hv MOS in a flattened listing.
+
+    Each family asked for must be there.
+    """
     with open(path, "rb") as listing:
         content = listing.read()
     if not content.strip():
@@ -112,7 +115,7 @@ def read_devices(path):
             raise PostError(f"{path}: MOS card with fewer than four nodes: {card[:80]!r}")
         devices[family].append(tuple(node.lower() for node in tokens[1:5]))
 
-    for family in FAMILIES:
+    for family in families:
         if not devices[family]:
             raise PostError(f"{path}: no sg13_{family} MOS device found")
     return devices
@@ -197,28 +200,31 @@ def gate_pair(text):
     return node, reference
 
 
-def main():
+def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--gate", type=gate_pair, action="append", required=True,
-                        metavar="NODE:REFERENCE", help="gate node and its local ground; repeatable")
-    args = parser.parse_args()
+    which = parser.add_mutually_exclusive_group(required=True)
+    which.add_argument("--gate", type=gate_pair, action="append",
+                       metavar="NODE:REFERENCE", help="gate node and its local ground; repeatable")
+    which.add_argument("--hv-only", action="store_true",
+                       help="only the sg13_hv figure, for a run with no gate and no sg13_lv device (the pad frame)")
+    args = parser.parse_args(argv)
 
     try:
         folder = os.environ.get("SIGNOFF_DIR")
         if not folder:
             raise PostError("SIGNOFF_DIR is not set")
-        devices = read_devices(os.path.join(folder, LISTING))
+        families = ("hv",) if args.hv_only else FAMILIES
+        devices = read_devices(os.path.join(folder, LISTING), families)
         voltages = Voltages(*read_raw(os.path.join(folder, RAW)))
-        lv = largest_terminal_voltage(voltages, devices["lv"])
-        hv = largest_terminal_voltage(voltages, devices["hv"])
-        gate = largest_gate_voltage(voltages, args.gate)
+        figures = {f"{family}_max_v": largest_terminal_voltage(voltages, devices[family]) for family in families}
+        if args.gate:
+            figures["gate_max_v"] = largest_gate_voltage(voltages, args.gate)
     except (PostError, OSError) as error:
         print(f"hbm_post: {error}", file=sys.stderr)
         return 1
 
-    print(f"lv_max_v = {lv:.6g}")
-    print(f"hv_max_v = {hv:.6g}")
-    print(f"gate_max_v = {gate:.6g}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
     return 0
 
 

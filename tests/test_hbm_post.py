@@ -295,6 +295,28 @@ def test_missing_gate_argument_fails(synthetic):
     assert_fails(run_post(synthetic))
 
 
+def hv_only(folder, *extra):
+    env = dict(os.environ, SIGNOFF_DIR=str(folder))
+    return subprocess.run([sys.executable, str(SCRIPT), "--hv-only", *extra], cwd=ROOT, env=env,
+                          capture_output=True, text=True, timeout=120)
+
+
+def test_hv_only_needs_no_lv_device(synthetic):
+    without_devices("lv")(synthetic, "expanded.txt")
+    result = hv_only(synthetic)
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.splitlines() == [f"hv_max_v = {SYNTHETIC_HV:.6g}"]
+
+
+def test_hv_only_still_needs_an_hv_device(synthetic):
+    without_devices("hv")(synthetic, "expanded.txt")
+    assert_fails(hv_only(synthetic))
+
+
+def test_hv_only_takes_no_gate(synthetic):
+    assert_fails(hv_only(synthetic, "--gate", "x.g:x.vss_t"))
+
+
 def test_unset_run_folder_fails(synthetic):
     environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
     assert_fails(run_post(None, "x.g:x.vss_t", environment=environment))
