@@ -4,6 +4,7 @@ PYTHON_ENV := build/venv
 PYTHON := $(PYTHON_ENV)/bin/python
 CONFIGS := $(wildcard signoff/*.toml)
 DRAWN := pad_primary pad_secondary clamp ota_input_pair
+FRAME_CHILDREN := pad_primary clamp
 ifndef PYTHON_EXE
 PYTHON_EXE = $(error PYTHON_EXE must name a Python with the klayout module)
 endif
@@ -25,19 +26,31 @@ $(PYTHON_ENV)/.done: requirements.txt
 sim: setup extracted
 	signoff sim signoff/faiwick.toml channel --corner typ_1p20V_27C
 
-# drawn cells: build/gds/CELL.gds, the discharge-path figures, doc/layout_CELL.png
-layout: $(DRAWN:%=build/gds/%.gds)
+# drawn cells and the pad frame: build/gds/CELL.gds, the discharge-path figures, doc/layout_CELL.png
+layout: $(DRAWN:%=build/gds/%.gds) build/gds/pad_frame.gds
 
 build/gds/%.gds: layout/%.py layout/kit.py scripts/path_resistance.py
 	$(PYTHON_EXE) layout/$*.py
 
+build/gds/pad_frame.gds: layout/pad_frame.py $(FRAME_CHILDREN:%=build/gds/%.gds) layout/kit.py scripts/path_resistance.py
+	$(PYTHON_EXE) layout/pad_frame.py
+
 # Magic's extraction with the fingers merged back into the schematic's units
-extracted: $(DRAWN:%=build/merged/%.spice)
+extracted: $(DRAWN:%=build/merged/%.spice) build/merged/pad_frame.spice
 
 build/merged/%.spice: build/gds/%.gds circuits/%.sp scripts/merge_units.py signoff/%.toml | setup
 	signoff extract -D merged= signoff/$*.toml $*
 	mkdir -p build/merged
 	$(PYTHON) scripts/merge_units.py build/extracted/$*.spice --schematic circuits/$*.sp --cell $* -o $@
+
+# the frame flat, against its own schematic and its children's; then the bond pad's wiring apart
+build/merged/pad_frame.spice: build/gds/pad_frame.gds circuits/pad_frame.sp $(FRAME_CHILDREN:%=circuits/%.sp) \
+		scripts/merge_units.py signoff/pad_frame.toml build/merged/pad_primary.spice | setup
+	signoff extract -D merged= signoff/pad_frame.toml pad_frame
+	mkdir -p build/merged
+	$(PYTHON) scripts/merge_units.py build/extracted/pad_frame.spice \
+		--schematic circuits/pad_frame.sp $(FRAME_CHILDREN:%=circuits/%.sp) --cell pad_frame -o $@
+	$(PYTHON) scripts/net_capacitance.py PAD $@ build/merged/pad_primary.spice
 
 # each block's shortest bench at the crossings of the ranges, outside CI
 crossings: setup

@@ -14,7 +14,7 @@ Xpad2 pad2 sum2 gate2 vdd vss vdd_t2 vss_t2 pad_network
 Rline2 pad2 sum2 0.5
 Rbus_vdd2 vdd vdd_t2 0.5
 Rbus_vss2 vss vss_t2 0.5
-Cw_pad2 pad2 vss 50f
+Cw_pad2 pad2 vss 202f
 Cw_sum2 sum2 vss_t2 20f
 Cw_gate2 gate2 vss_t2 5f
 

@@ -16,8 +16,9 @@ Xbias PB VDD_T VSS_T bias
 
 * estimated wire loads between blocks
 * The drawn cells bring their own wiring from extraction, so none of these lies inside one.
-* bond pad: 80 um square on TopMetal2 over substrate
-Cw_pad PAD VSS 50f
+* bond pad with its feed: the pad frame's PAD wiring less pad_primary's own, from
+* `make extracted` (the kit's 80 um bond pad on every metal reads 152 fF alone)
+Cw_pad PAD VSS 202f
 Cw_sum SUM VSS_T 20f
 Cw_gate GATE VSS_T 5f
 Cw_out OUT VSS_T 20f
