@@ -26,8 +26,10 @@ $(PYTHON_ENV)/.done: requirements.txt
 sim: setup extracted
 	signoff sim signoff/faiwick.toml channel --corner typ_1p20V_27C
 
-# drawn cells and the pad frame: build/gds/CELL.gds, the discharge-path figures, doc/layout_CELL.png
+# drawn cells and the pad frame: build/gds/CELL.gds, the discharge-path figures, doc/layout_CELL.png,
+# then the path elements of every ESD row in circuits/discharge_paths.sp
 layout: $(DRAWN:%=build/gds/%.gds) build/gds/pad_frame.gds
+	python3 scripts/discharge_paths.py
 
 build/gds/%.gds: layout/%.py layout/kit.py scripts/path_resistance.py
 	$(PYTHON_EXE) layout/$*.py

@@ -4,6 +4,7 @@ Faiwick channel small-signal transimpedance at 10 uA
 .include $ROOT/circuits/tia.sp
 .include $ROOT/circuits/ota.sp
 .include $ROOT/circuits/pad_network.sp
+.include $ROOT/circuits/discharge_paths.sp
 
 * supplies
 Vdd vdd_src 0 {vdd}

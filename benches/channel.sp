@@ -3,6 +3,7 @@
 .include $ROOT/circuits/tia.sp
 .include $ROOT/circuits/faiwick.sp
 .include $ROOT/circuits/pad_network.sp
+.include $ROOT/circuits/discharge_paths.sp
 
 .param ton=30u toff=40u tend=50u
 

@@ -1,11 +1,14 @@
 * Clamp holding a 2000 V HBM peak current, unpowered
+.include $ROOT/circuits/discharge_paths.sp
 
 * 1.33 A into VDD with a 10 ns edge, held to 200 ns
 Izap 0 zap PWL(0 0 10n 1.33 200n 1.33)
 Vsense zap vdd 0
 
-* clamp alone, VSS on ground
-Xclamp vdd 0 clamp
+* clamp alone behind its own drawn path, VSS on ground
+Xclamp vdd_c vss_c clamp
+Rclamp_vdd vdd vdd_c {r_clamp_vdd} tc1={tc_clamp_vdd}
+Rclamp_vss vss_c 0 {r_clamp_vss} tc1={tc_clamp_vss}
 
 .control
 set num_threads=1

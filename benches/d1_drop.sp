@@ -1,4 +1,5 @@
 * D1 drop of the primary pad pair at 1.33 A, both directions
+.include $ROOT/circuits/discharge_paths.sp
 
 * rails
 Vsupply vdd_p 0 {vdd}
@@ -6,7 +7,10 @@ Vsupply vdd_p 0 {vdd}
 * 1.33 A into PAD from 10 ns, then 1.33 A out of PAD from 210 ns, 10 ns edges
 Izap 0 pad PWL(0 0 10n 0 20n 1.33 110n 1.33 120n 0 210n 0 220n -1.33 310n -1.33 320n 0 400n 0)
 
-Xdut pad vdd_p 0 pad_primary
+* the pair behind its own drawn paths, so the drops below are taken at its ports
+Xdut pad vdd_d1 vss_d1 pad_primary
+Rpad_to_vdd vdd_p vdd_d1 {r_pad_to_vdd} tc1={tc_pad_to_vdd}
+Rvss_to_pad vss_d1 0 {r_vss_to_pad} tc1={tc_vss_to_pad}
 
 .control
 set num_threads=1

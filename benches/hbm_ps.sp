@@ -5,6 +5,7 @@
 .include $ROOT/circuits/tia.sp
 .include $ROOT/circuits/ota.sp
 .include $ROOT/circuits/pad_network.sp
+.include $ROOT/circuits/discharge_paths.sp
 
 * unpowered channel
 Xdut pad out vref vdd vss faiwick

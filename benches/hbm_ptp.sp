@@ -5,12 +5,15 @@
 .include $ROOT/circuits/tia.sp
 .include $ROOT/circuits/ota.sp
 .include $ROOT/circuits/pad_network.sp
+.include $ROOT/circuits/discharge_paths.sp
 
 * unpowered channel
 Xdut pad out vref vdd vss faiwick
 
-* second pad on the same supply pins and clamp
-Xpad2 pad2 sum2 gate2 vdd vss vdd_t2 vss_t2 pad_network
+* second pad on the same supply pins and clamp, with its own frame straps
+Xpad2 pad2 sum2 gate2 vdd_p2 vss_p2 vdd_t2 vss_t2 pad_network
+Rvdd_strap2 vdd vdd_p2 {r_vdd_strap} tc1={tc_vdd_strap}
+Rvss_strap2 vss_p2 vss {r_vss_strap} tc1={tc_vss_strap}
 Rline2 pad2 sum2 0.5
 Rbus_vdd2 vdd vdd_t2 0.5
 Rbus_vss2 vss vss_t2 0.5

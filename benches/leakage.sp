@@ -1,5 +1,6 @@
 * Protection leakage, pad at 0 V, 0.35 V and VDD
 .include $ROOT/circuits/pad_network.sp
+.include $ROOT/circuits/discharge_paths.sp
 
 * supply through 1 Ohm, ramped up over 10 us
 Vsupply supply 0 PWL(0 0 10u {vdd})

@@ -6,6 +6,7 @@ Faiwick TIA loop gain at the OTA output, 0 and 20 uA
 
 .include $ROOT/circuits/ota.sp
 .include $ROOT/circuits/pad_network.sp
+.include $ROOT/circuits/discharge_paths.sp
 
 .param iph=0 vinj=1 iinj=0
 
@@ -24,8 +25,12 @@ Cpd pad vss 2p
 Cload out vss 2p
 
 * top level
-Xpad pad sum gate vdd vss vdd_t vss_t pad_network
-Xclamp vdd vss clamp
+Xpad pad sum gate vdd_p vss_p vdd_t vss_t pad_network
+Xclamp vdd_c vss_c clamp
+Rvdd_strap vdd vdd_p {r_vdd_strap} tc1={tc_vdd_strap}
+Rvss_strap vss_p vss {r_vss_strap} tc1={tc_vss_strap}
+Rclamp_vdd vdd vdd_c {r_clamp_vdd} tc1={tc_clamp_vdd}
+Rclamp_vss vss_c vss {r_clamp_vss} tc1={tc_clamp_vss}
 Rline pad sum 0.5
 Rbus_vdd vdd vdd_t 0.5
 Rbus_vss vss vss_t 0.5

@@ -1,5 +1,6 @@
 * Pad capacitance of the protection at 0.35 V
 .include $ROOT/circuits/pad_network.sp
+.include $ROOT/circuits/discharge_paths.sp
 
 * rails
 Vsupply vdd 0 {vdd}

@@ -2,8 +2,14 @@
 .subckt faiwick PAD OUT VREF VDD VSS
 
 * pad structure on the supply pins
-Xpad PAD SUM GATE VDD VSS VDD_T VSS_T pad_network
-Xclamp VDD VSS clamp
+Xpad PAD SUM GATE VDD_P VSS_P VDD_T VSS_T pad_network
+Xclamp VDD_C VSS_C clamp
+
+* pad frame straps from the supply pins to pad_primary's spines, and the clamp's own path
+Rvdd_strap VDD VDD_P {r_vdd_strap} tc1={tc_vdd_strap}
+Rvss_strap VSS_P VSS {r_vss_strap} tc1={tc_vss_strap}
+Rclamp_vdd VDD VDD_C {r_clamp_vdd} tc1={tc_clamp_vdd}
+Rclamp_vss VSS_C VSS {r_clamp_vss} tc1={tc_clamp_vss}
 
 * pad line and rail buses (0.5 Ohm each, metal)
 Rline PAD SUM 0.5

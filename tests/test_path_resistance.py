@@ -1,4 +1,5 @@
 import os
+import re
 import sys
 
 import pytest
@@ -8,13 +9,14 @@ sys.path.insert(0, os.path.join(ROOT, "scripts"))
 
 import path_resistance as pr  # noqa: E402
 
-# drawn discharge loop of each HBM mode, as the layout scripts name their paths
+# drawn discharge loop of each HBM mode, as circuits/discharge_paths.sp names its elements;
+# PTP enters through the first pad's feed and D1p and leaves through the second pad's D1n and feed
 LOOPS = {
-    "PD": [("pad_primary", "pad_to_vdd_ohm")],
-    "NS": [("pad_primary", "vss_to_pad_ohm")],
-    "PS": [("pad_primary", "pad_to_vdd_ohm"), ("clamp", "vdd_to_vss_ohm")],
-    "ND": [("clamp", "vdd_to_vss_ohm"), ("pad_primary", "vss_to_pad_ohm")],
-    "PTP": [("pad_primary", "pad_to_vdd_ohm"), ("clamp", "vdd_to_vss_ohm"), ("pad_primary", "vss_to_pad_ohm")],
+    "PD": ["feed", "pad_to_vdd", "vdd_strap"],
+    "NS": ["vss_strap", "vss_to_pad", "feed"],
+    "PS": ["feed", "pad_to_vdd", "vdd_strap", "clamp_vdd", "clamp_vss"],
+    "ND": ["clamp_vdd", "clamp_vss", "vss_strap", "vss_to_pad", "feed"],
+    "PTP": ["feed", "pad_to_vdd", "vdd_strap", "clamp_vdd", "clamp_vss", "vss_strap", "vss_to_pad", "feed"],
 }
 LOOP_LIMIT_OHM = 0.7
 
@@ -60,21 +62,46 @@ def test_figures_round_trip_and_garbage(tmp_path):
         pr.read_figures(path)
 
 
-def loop_ohm(mode, figures):
-    return sum(figures[cell][name] for cell, name in LOOPS[mode])
+def loop_ohm(mode, elements):
+    return sum(elements[name] for name in LOOPS[mode])
+
+
+def discharge_paths(path):
+    """r_NAME parameters of the generated file, in Ohm at 27 C."""
+    elements = {}
+    with open(path) as text:
+        for line in text:
+            match = re.match(r"\.param\s+r_(\w+)\s*=\s*(\S+)\s*$", line)
+            if match:
+                elements[match.group(1)] = float(match.group(2))
+    if not elements:
+        raise ValueError(f"{path}: no path elements")
+    return elements
 
 
 def test_loop_sum_picks_every_part():
-    figures = {"pad_primary": {"pad_to_vdd_ohm": 0.1, "vss_to_pad_ohm": 0.3}, "clamp": {"vdd_to_vss_ohm": 0.2}}
-    assert loop_ohm("PS", figures) == pytest.approx(0.3)
-    assert loop_ohm("ND", figures) == pytest.approx(0.5)
-    assert loop_ohm("PTP", figures) == pytest.approx(0.6)
+    elements = {"feed": 0.01, "pad_to_vdd": 0.1, "vss_to_pad": 0.3, "vdd_strap": 0.02, "vss_strap": 0.04,
+                "clamp_vdd": 0.05, "clamp_vss": 0.15}
+    assert loop_ohm("PS", elements) == pytest.approx(0.33)
+    assert loop_ohm("ND", elements) == pytest.approx(0.55)
+    # both pads' feeds
+    assert loop_ohm("PTP", elements) == pytest.approx(0.68)
+
+
+def test_generated_file_reads(tmp_path):
+    path = tmp_path / "paths.sp"
+    path.write_text("* generated\n.param r_feed = 0.044\n.param tc_feed = 0.0037\n")
+    assert discharge_paths(path) == {"feed": 0.044}
+    path.write_text("* generated\n")
+    with pytest.raises(ValueError):
+        discharge_paths(path)
+    path.write_text(".param r_feed = low\n")
+    with pytest.raises(ValueError):
+        discharge_paths(path)
 
 
 @pytest.mark.parametrize("mode", sorted(LOOPS))
 def test_drawn_discharge_loop(mode):
-    """Needs `make layout` first; a missing path file fails."""
-    figures = {}
-    for cell in ("pad_primary", "clamp"):
-        figures[cell] = pr.read_figures(os.path.join(ROOT, "build", "gds", f"{cell}.path"))
-    assert loop_ohm(mode, figures) <= LOOP_LIMIT_OHM
+    """From the committed circuits/discharge_paths.sp; a missing element fails."""
+    elements = discharge_paths(os.path.join(ROOT, "circuits", "discharge_paths.sp"))
+    assert loop_ohm(mode, elements) <= LOOP_LIMIT_OHM
