@@ -139,3 +139,55 @@ The plan's Layout, Model and Planted faults sections got the same kind of readin
      - Our own rule script measures Mn.e with shielding off, and each drawn cell has rows on its margins.
      - rules.mne_margin_um and the other margins in the four cell configurations, tests/test_rule_check.py
      - Met: worst Mn.e margin 0.02 um (clamp), worst LU.b distance 10.5 um (clamp)
+
+Drawn metal and the pad frame
+-----------------------------
+
+A review of the drawn core found that the ESD rows left out the metal between the devices, and that the pad frame was not drawn. Case C5 was met while the frame was drawn. Figures are from ``signoff sim`` at slow_1p08V_105C, with the drawn cells from their extraction.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 25 20 14
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - result now
+   * - H1
+     - Extraction is capacitance only, so d1_drop, clamp_hold and every HBM row saw no strap resistance at all.
+     - major
+     - ``make layout`` writes circuits/discharge_paths.sp from the cells' path figures, one resistor a path element with its metal's temperature coefficient. The parents, the PTP deck and the cell benches put each element in series where it lies, and every deck that uses them includes the file, so a missing element stops ngspice.
+     - d1_drop and clamp_hold rows, every HBM row, tests/test_discharge_paths.py and tests/test_path_elements.py
+     - D1p 5.24 V against 5.0 V and the clamp 2.53 V against 2.5 V, both missed until D1p and the clamp grow. HBM PS 7.43 V and PTP 7.42 V on hv, met
+   * - H2
+     - The bond pad, its feed and the straps between pad_primary and the clamp were not drawn, and faiwick.sp joined the rails at 0 Ohm.
+     - major
+     - layout/pad_frame.py draws the kit's bond pad, pad_primary turned on its side with its PAD strap fed at the middle, and the clamp, with the feed and both straps on the top metals.
+     - signoff/pad_frame.toml: DRC, LVS, extraction, the frame's HBM row and the rule rows
+     - Met: feed 0.041 Ohm, VDD strap 0.046 Ohm, VSS strap 0.053 Ohm at 27 C. The bond pad with its feed adds 202 fF of wiring at PAD (152 fF for the pad alone), now Cw_pad
+   * - P1
+     - The metal budget did not add up once the frame's metal was counted.
+     - blocker
+     - The HBM rows and the frame's row are the gates, and the PTP loop is summed from the generated file.
+     - test_drawn_discharge_loop in tests/test_path_resistance.py
+     - Met: the PTP loop is 0.66 Ohm at 27 C against 0.7 Ohm
+   * - P2
+     - A forced-current frame row of 7.5 V could not pass, since the D1 and clamp rows already use all of it.
+     - major
+     - The frame's row is HBM PS at 2000 V on the frame alone, hv at most 8.0 V. The frame is one flat netlist, so the row's script gives each child its own side of the drawn paths before it runs the deck.
+     - hbm_frame.hv_max_v in signoff/pad_frame.toml, tests/test_frame_hbm.py
+     - Met: 7.44 V at slow_1p08V_105C
+   * - P3
+     - The PTP deck builds its second pad without faiwick.sp, so elements only there would never reach it.
+     - major
+     - The feed and both D1 paths are in pad_network.sp, and the PTP deck carries the second pad's straps.
+     - tests/test_path_elements.py, on each HBM deck's expanded netlist
+     - Met: every element stands on both pads
+   * - C5
+     - TopMetal2 wider than 30 um needs slits, and no slit may lie on a capacitor. The clamp's bars are surrounded by its capacitors, so solid plates across them failed the kit's DRC (Slt.c, Slt.e1).
+     - major
+     - The straps cross the capacitors as strips of 29 um with no slits. VSS also crosses through the gap between two capacitor rows on three metals, and the plates away from the capacitors carry slits. The script checks Slt.c itself before it writes the GDS.
+     - the kit's DRC in signoff/pad_frame.toml
+     - Met

@@ -46,8 +46,9 @@ The four drawn cells are placed by short KLayout scripts in layout/, one a cell,
 | pad_secondary | 51.6 x 55.3 um | gate past a rail at 3 mA: 0.97 V, at most 1.0 V | 147 fF | |
 | clamp | 264.7 x 301.8 um | rails at 1.33 A: 2.37 V, at most 2.5 V | 2782 fF | VDD to VSS 0.094 Ohm |
 | ota_input_pair | 34.1 x 16.9 um | offset sigma of the pair, 30 samples: 0.34 mV, at most 1.0 mV | 83 fF | |
+| pad_frame | 458.9 x 301.8 um | HBM PS at 2000 V on the frame alone: 7.44 V on hv, at most 8.0 V | 202 fF at PAD beyond pad_primary's | feed 0.041 Ohm, VDD strap 0.046 Ohm, VSS strap 0.053 Ohm |
 
-D1n, D1p, the big clamp device and the input pair sit in their own guard rings, and the big arrays carry tie strips so that no N+ lies far from a substrate tie. The input pair is common-centroid (ABBA over BAAB) with a dummy finger at each end of each row. The path figures count the farthest unit of each strap, which sees half the strap's end-to-end drop. The pad_primary straps trade resistance for capacitance: PAD and rail metals share only Metal2 and Metal3, so each path is 0.19 Ohm rather than 0.09 Ohm, and the PAD wiring is 358 fF rather than 893 fF. The longest HBM loop (PTP) is 0.48 Ohm against 0.7 Ohm, and with these paths in series PS reads 7.15 V on hv at slow_1p08V_105C.
+D1n, D1p, the big clamp device and the input pair sit in their own guard rings, and the big arrays carry tie strips so that no N+ lies far from a substrate tie. The input pair is common-centroid (ABBA over BAAB) with a dummy finger at each end of each row. The path figures count the farthest unit of each strap, which sees half the strap's end-to-end drop. The pad_primary straps trade resistance for capacitance: PAD and rail metals share only Metal2 and Metal3, so each path is 0.19 Ohm rather than 0.09 Ohm, and the PAD wiring is 358 fF rather than 893 fF. The pad frame places the kit's 80 um bond pad, pad_primary turned on its side and the clamp. It draws the feed from the bond pad to the middle of the PAD strap, and the straps from pad_primary's spines to the clamp, on the top metals. The clamp's bars are surrounded by its capacitors, where TopMetal2 may carry no slits, so the straps cross them as strips of 29 um. `make layout` gathers every path figure into circuits/discharge_paths.sp, which the parents and the cell benches put in series, each element with its metal's temperature coefficient. The longest HBM loop (PTP, both pads' feeds and D1 paths, the straps and the clamp) is 0.66 Ohm against 0.7 Ohm at 27 C. With every path in, PS reads 7.43 V on hv at slow_1p08V_105C, D1p 5.24 V and the clamp 2.53 V against their rows of 5.0 V and 2.5 V.
 
 Each cell signs off in its own configuration (signoff/CELL.toml): the kit's KLayout DRC deck, LVS, extraction of capacitance, its own row, and our own rule measurement. Magic extracts each PCell finger by finger, which in the kit's models drops 0.6 to 0.8 V less at 1.33 A than the drawn unit, so scripts/merge_units.py merges the fingers (and series resistor segments) back into the schematic's units and keeps Magic's capacitors, and every configuration simulates that netlist (`make extracted`).
 
