@@ -4,6 +4,7 @@ PYTHON_ENV := build/venv
 PYTHON := $(PYTHON_ENV)/bin/python
 CONFIGS := $(wildcard signoff/*.toml)
 DRAWN := pad_primary pad_secondary clamp ota_input_pair
+FRAME_CHILDREN := pad_primary clamp
 # the kit's pre_layout flag on merged MOS units (scripts/merge_units.py says why it is 1)
 PRE_LAYOUT := 1
 ifndef PYTHON_EXE
@@ -27,19 +28,33 @@ $(PYTHON_ENV)/.done: requirements.txt
 sim: setup extracted
 	signoff sim signoff/faiwick.toml channel --corner typ_1p20V_27C
 
-# drawn cells: build/gds/CELL.gds, the discharge-path and current-density figures, doc/layout_CELL.png
-layout: $(DRAWN:%=build/gds/%.gds)
+# drawn cells and the pad frame: build/gds/CELL.gds, the discharge-path and current-density figures,
+# doc/layout_CELL.png, then the path elements of every ESD row in circuits/discharge_paths.sp
+layout: $(DRAWN:%=build/gds/%.gds) build/gds/pad_frame.gds
+	python3 scripts/discharge_paths.py
 
 build/gds/%.gds: layout/%.py layout/kit.py scripts/path_resistance.py scripts/path_parts.py scripts/current_density.py
 	$(PYTHON_EXE) layout/$*.py
 
+build/gds/pad_frame.gds: layout/pad_frame.py $(FRAME_CHILDREN:%=build/gds/%.gds) layout/kit.py scripts/path_resistance.py
+	$(PYTHON_EXE) layout/pad_frame.py
+
 # Magic's extraction with the fingers merged back into the schematic's units
-extracted: $(DRAWN:%=build/merged/%.spice)
+extracted: $(DRAWN:%=build/merged/%.spice) build/merged/pad_frame.spice
 
 build/merged/%.spice: build/gds/%.gds circuits/%.sp scripts/merge_units.py signoff/%.toml | setup
 	signoff extract -D merged= signoff/$*.toml $*
 	mkdir -p build/merged
 	$(PYTHON) scripts/merge_units.py build/extracted/$*.spice --schematic circuits/$*.sp --cell $* --pre-layout $(PRE_LAYOUT) -o $@
+
+# the frame flat, against its own schematic and its children's; then the bond pad's wiring apart
+build/merged/pad_frame.spice: build/gds/pad_frame.gds circuits/pad_frame.sp $(FRAME_CHILDREN:%=circuits/%.sp) \
+		scripts/merge_units.py signoff/pad_frame.toml build/merged/pad_primary.spice | setup
+	signoff extract -D merged= signoff/pad_frame.toml pad_frame
+	mkdir -p build/merged
+	$(PYTHON) scripts/merge_units.py build/extracted/pad_frame.spice \
+		--schematic circuits/pad_frame.sp $(FRAME_CHILDREN:%=circuits/%.sp) --cell pad_frame --pre-layout $(PRE_LAYOUT) -o $@
+	$(PYTHON) scripts/net_capacitance.py PAD $@ build/merged/pad_primary.spice
 
 # each block's shortest bench at the crossings of the ranges, outside CI
 crossings: setup

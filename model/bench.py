@@ -190,6 +190,7 @@ Rss vss 0 0.1
 CHANNEL_FILES = [
     "circuits/ota.sp",
     "circuits/pad_network.sp",
+    "circuits/discharge_paths.sp",
 ]
 
 

@@ -46,6 +46,7 @@ The four drawn cells are placed by short KLayout scripts in layout/, one a cell,
 | pad_secondary | 55.2 x 55.3 um | gate past a rail at 3 mA: 0.97 V, at most 1.0 V | 160 fF | |
 | clamp | 264.7 x 301.8 um | rails at 1.33 A: 2.37 V, at most 2.5 V | 2782 fF | VDD to VSS 0.125 Ohm |
 | ota_input_pair | 34.1 x 16.9 um | offset sigma of the pair, 30 samples: 0.34 mV, at most 1.0 mV | 83 fF | |
+| pad_frame | 458.9 x 301.8 um | HBM PS at 2000 V on the frame alone: 7.44 V on hv, at most 8.0 V | 202 fF at PAD beyond pad_primary's | feed 0.041 Ohm, VDD strap 0.046 Ohm, VSS strap 0.053 Ohm |
 
 Every device tied to a pad has the double ring of the kit's latch-up guidelines. D1n and D2n sit in a p+ ring on their substrate net inside an n-well ring on their cell's VDD net, and D1p and D2p have an n+ ring inside their well and a p+ ring on the substrate net outside it. The kit's taps cannot abut at a corner, so plain Activ (under pSD on a p+ ring) closes the diffusion there. The outer rings are tied across the cell: in pad_primary by bars along the top and bottom on Metal4 (VDD_P) and Metal5 (VSS_P), in pad_secondary by a Metal3 and a Metal2 run on the right. These rings add 8 fF of PAD wiring to pad_primary and 13 fF of wiring to pad_secondary. The big clamp device and the input pair keep their single rings, and the big arrays carry tie strips so that no N+ lies far from a substrate tie. The input pair is common-centroid (ABBA over BAAB) with a dummy finger at each end of each row.
 
@@ -67,6 +68,8 @@ The kit gives only DC current limits, which do not fit a 150 ns pulse, so the di
 | TopVia2 | 76.7 mA a cut | | | 2.73 |
 
 A D1 unit's two channels share one drain finger, which carries the unit's 13.3 mA. At the 0.29 um that fits between the gates that is 46 mA/um, so the finger is 0.58 um wide, overlapping the gates, from 3.5 um on, beyond 71% of its contacts. That costs 14 fF of PAD wiring, against 63 fF for a finger doubled over its whole length. No second metal fits over the finger, because the rail stripes cover the rows on Metal2 and Metal3.
+
+The pad frame places the kit's 80 um bond pad, pad_primary turned on its side and the clamp. It draws the feed from the bond pad to the middle of the PAD strap, and the straps from pad_primary's spines to the clamp, on the top metals. The clamp's bars are surrounded by its capacitors, where TopMetal2 may carry no slits, so the straps cross them as strips of 29 um. `make layout` gathers every path figure into circuits/discharge_paths.sp, which the parents and the cell benches put in series, each element with its metal's temperature coefficient.
 
 Each cell signs off in its own configuration (signoff/CELL.toml): the kit's KLayout DRC deck, LVS, extraction of capacitance, its own row, and our own rule measurement. Magic extracts each PCell finger by finger, which in the kit's models drops 0.6 to 0.8 V less at 1.33 A than the drawn unit, so scripts/merge_units.py merges the fingers (and series resistor segments) back into the schematic's units and keeps Magic's capacitors, and every configuration simulates that netlist (`make extracted`).
 
