@@ -2,29 +2,29 @@
 * r_NAME: Ohm at 27 C, counted at Magic's worst sheet and cut values; tc_NAME: first-order coefficient per K
 
 * pad_frame feed
-.param r_feed = 0.0404524
-.param tc_feed = 0.00371352
+.param r_feed = 0.0400271
+.param tc_feed = 0.0037126
 
 * pad_primary pad_to_vdd
-.param r_pad_to_vdd = 0.1921
-.param tc_pad_to_vdd = 0.0035
+.param r_pad_to_vdd = 0.202491
+.param tc_pad_to_vdd = 0.00349215
 
 * pad_primary vss_to_pad
-.param r_vss_to_pad = 0.1906
-.param tc_vss_to_pad = 0.0035
+.param r_vss_to_pad = 0.198709
+.param tc_vss_to_pad = 0.00349032
 
 * pad_frame vdd_strap
-.param r_vdd_strap = 0.0462993
+.param r_vdd_strap = 0.0436812
 .param tc_vdd_strap = 0.0038
 
 * pad_frame vss_strap
-.param r_vss_strap = 0.0534146
+.param r_vss_strap = 0.0535675
 .param tc_vss_strap = 0.0038
 
 * clamp vdd_side
-.param r_clamp_vdd = 0.0435
-.param tc_clamp_vdd = 0.0035
+.param r_clamp_vdd = 0.0559824
+.param tc_clamp_vdd = 0.00365497
 
 * clamp vss_side
-.param r_clamp_vss = 0.0505
-.param tc_clamp_vss = 0.0035
+.param r_clamp_vss = 0.0628891
+.param tc_clamp_vss = 0.003665
