@@ -127,12 +127,12 @@ def test_a_frame_flattens_its_children():
     netlist, summary = mu.merge(read("merge_frame_schematic.sp"), read("merge_frame_extracted.spice"), "frame_test")
     lines = netlist.splitlines()
     # D1 of both pairs falls in one terminal class, so both units stand for the eight fingers
-    assert "Xleft_XD1 pad vss vss vss sg13_hv_nmos w=10u l=0.45u ng=2 m=2" in lines
-    assert "Xright_XD1 pad vss vss vss sg13_hv_nmos w=10u l=0.45u ng=2 m=2" in lines
+    assert "Xleft_XD1 pad vss vss vss sg13_hv_nmos w=10u l=0.45u ng=2 m=2 pre_layout=1" in lines
+    assert "Xright_XD1 pad vss vss vss sg13_hv_nmos w=10u l=0.45u ng=2 m=2 pre_layout=1" in lines
     assert "Xleft_XR1 pad xleft_mid vss rsil w=2u l=20u" in lines
     assert "Xright_XR1 pad xright_mid vss rsil w=2u l=20u" in lines
     assert "Xtimer_XRT vdd xtimer_rc vss rppd w=0.5u l=40u" in lines
-    assert "Xtimer_XN xtimer_rc xtimer_rc vss vss sg13_hv_nmos w=10u l=0.45u ng=2" in lines
+    assert "Xtimer_XN xtimer_rc xtimer_rc vss vss sg13_hv_nmos w=10u l=0.45u ng=2 pre_layout=1" in lines
     assert not any(line.split()[0] in {f"X{n}" for n in range(14)} for line in lines if line[0] == "X")
     assert summary["kept_ff"] == pytest.approx(7.0)
 
