@@ -7,9 +7,13 @@ import kit
 from kit import db
 
 sys.path.insert(0, os.path.join(kit.ROOT, "scripts"))
+import current_density as cd  # noqa: E402
 import path_resistance as pr  # noqa: E402
 
 CELL = "pad_frame"
+
+# peak of a 2000 V HBM zap
+ZAP_MA = 1330.0
 
 PAD_GAP = 16.0
 # between the primary pair and the clamp, where the VDD strips gather
@@ -361,7 +365,8 @@ def main():
     for metal in ("TopMetal1", "Metal5"):
         rect(top, metal, crossing)
         rect(top, metal, neck)
-    cuts(top, "TopVia1", crossing)
+    # the spine carries its own TopVia1 field, so this one starts at the spine's edge
+    cuts(top, "TopVia1", db.DBox(spines["VSS"].right, crossing.bottom, crossing.right, crossing.top))
 
     # TopMetal1 beside each spine, out of the primary pair, with TopVia2 over it and the spine
     beside = {
@@ -498,6 +503,23 @@ def main():
         for layer, value in series:
             print(f"  {layer}: {1000 * value:.2f} mOhm")
     pr.write_figures(os.path.join(kit.ROOT, "build", "gds", f"{CELL}.path"), figures)
+
+    # Current density at the zap's peak. Each run is taken at its narrowest piece with the
+    # whole current, and its metals side by side share nothing, which reads high.
+    tally = cd.Tally()
+    tally.line("feed off the bond pad", "TopMetal2", ZAP_MA, feed_width)
+    for cut, _ in LANDING:
+        tally.cuts(f"feed landing {cut}", cut, ZAP_MA, landing[cut])
+    tally.line("VDD strap strip", "TopMetal2", ZAP_MA, min(b.height() for b in vdd_strips))
+    tally.line("VDD strap at the bar", "TopMetal2", ZAP_MA, vdd_bar_strip.height())
+    tally.line("VSS strap crossing", "TopMetal2", ZAP_MA, crossing.height())
+    tally.line("VSS strap at the bar", "TopMetal2", ZAP_MA, vss_bar_strip.height())
+    for net in ("VDD", "VSS"):
+        tally.cuts(f"{net} spine TopVia2", "TopVia2", ZAP_MA, spine_cuts[net])
+    pr.write_figures(os.path.join(kit.ROOT, "build", "gds", f"{CELL}.current"), tally.figures())
+    print("current density at 1.33 A:")
+    print("\n".join(tally.report()))
+
     size = top.dbbox()
     print(f"{CELL}: {size.width():.1f} x {size.height():.1f} um")
 

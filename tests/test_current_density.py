@@ -15,6 +15,7 @@ CELL_LAYERS = {
     "pad_primary": ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1",
                     "Cont", "Via1", "Via2", "Via3", "Via4", "TopVia1"],
     "pad_secondary": ["Metal1", "Metal2", "Cont", "Via1"],
+    "pad_frame": ["TopMetal2", "Via3", "Via4", "TopVia1", "TopVia2"],
     "clamp": ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2",
               "Cont", "Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2"],
 }
