@@ -14,11 +14,11 @@
 .param tc_vss_to_pad = 0.00349032
 
 * pad_frame vdd_strap
-.param r_vdd_strap = 0.0436812
+.param r_vdd_strap = 0.0287849
 .param tc_vdd_strap = 0.0038
 
 * pad_frame vss_strap
-.param r_vss_strap = 0.0535675
+.param r_vss_strap = 0.0381071
 .param tc_vss_strap = 0.0038
 
 * clamp vdd_side

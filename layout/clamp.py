@@ -469,6 +469,8 @@ for net in ("VDD", "VSS"):
     name = f"{net.lower()}_side"
     figures[f"{name}_ohm"] = total.ohm
     figures[f"{name}_tc1_ppm"] = total.tc1_ppm
+    # the pad frame feeds the bar from the cell's edge, not its port, and counts that run itself
+    figures[f"{net.lower()}_bar_ohm"] = parts["bar"].ohm
     print(f"{name}_ohm = {total.ohm:.4f}, tc1 {total.tc1_ppm:.0f} ppm/K")
     for part, value in parts.items():
         note = f" ({counts[(part, net)]} cuts)" if (part, net) in counts else ""

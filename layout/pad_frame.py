@@ -431,15 +431,27 @@ def main():
     def slotted(length, width):
         return SLIT_FACTOR * pr.strap_ohm("TopMetal2", length, width)
 
-    def along_bar(net, strip):
-        """From the clamp's edge along the bar to its farthest stripe, each stripe taking its share."""
-        per_um = sheet(("TopMetal2", strip.height()), ("TopMetal1", bars[net].height()),
-                       ("Metal5", bars[net].height()))
+    def along_bar(net, strip, tied_at_edge):
+        """From the clamp's edge along the bar to its farthest stripe, each stripe taking its share.
+
+        The bar's three metals are tied only where a stripe's cuts meet them, so up to the first
+        stripe the strip's TopMetal2 alone carries the current unless the frame ties them at the edge.
+        """
+        tied = sheet(("TopMetal2", strip.height()), ("TopMetal1", bars[net].height()),
+                     ("Metal5", bars[net].height()))
+        alone = sheet(("TopMetal2", strip.height()))
         ohm, x, share = 0.0, edge, 1.0
-        for centre in stripes[net]:
-            ohm += share * (centre - x) * per_um
+        for index, centre in enumerate(stripes[net]):
+            ohm += share * (centre - x) * (tied if index or tied_at_edge else alone)
             x, share = centre, share - 1.0 / len(stripes[net])
         return ohm
+
+    # The clamp's own figure runs along its bars from the port in their middle. Here the
+    # current enters a bar at the cell's edge instead, so only the longer run's excess is added.
+    clamp_bars = pr.read_figures(os.path.join(kit.ROOT, "build", "gds", "clamp.path"))
+    for name in ("vdd_bar_ohm", "vss_bar_ohm"):
+        if name not in clamp_bars:
+            raise FrameError(f"build/gds/clamp.path has no {name}")
 
     feed_width = feed.height()
     parts = {
@@ -481,7 +493,7 @@ def main():
         ("TopMetal2", even * slotted(spine.width(), vdd_plate.height())),
         ("TopMetal2", slotted(clamp_box.left - spine.right, vdd_plate.height())),
         ("TopMetal2", strips_from(spine.center().y)),
-        ("TopMetal2", along_bar("VDD", vdd_bar_strip)),
+        ("TopMetal2", along_bar("VDD", vdd_bar_strip, tied_at_edge=False) - clamp_bars["vdd_bar_ohm"]),
     ]
     spine = spines["VSS"]
     parts["vss_strap"] = [
@@ -492,7 +504,7 @@ def main():
             ("TopMetal1", crossing.height()), ("Metal5", crossing.height()))),
         ("TopMetal2", CLEAR * sheet(
             ("TopMetal2", vss_bar_strip.height()), ("TopMetal1", neck.height()), ("Metal5", neck.height()))),
-        ("TopMetal2", along_bar("VSS", vss_bar_strip)),
+        ("TopMetal2", along_bar("VSS", vss_bar_strip, tied_at_edge=True) - clamp_bars["vss_bar_ohm"]),
     ]
     figures = {}
     for name, series in parts.items():
