@@ -1,6 +1,6 @@
 # Design failures
 
-Each entry is a failure met while the first cut was built, with its cause and the fix that was kept. The figures are from schematic runs made while the fix was found (`signoff sim` and scratch decks), not from the sign-off run.
+Each entry is a failure met while the channel was built, with its cause and the fix that was kept. The figures are from the runs made while the fix was found (`signoff sim` on the schematic or the extracted cells, and scratch decks), not from the sign-off run.
 
 ## Clamp
 
@@ -11,6 +11,20 @@ Each entry is a failure met while the first cut was built, with its cause and th
 **Speed-ups that broke something else.** A balanced inverter 1 brought the ramp failure back (3.3 mA). A diode level shift in inverter 1 slowed the trigger (ND lv 5.0 to 5.5 V). A hold capacitor on N2 made the ramp fail again, because N2 could no longer follow VDD. We kept a 10 pF kick capacitor from VDD to the big gate, which lifts it on a zap edge before the unpowered chain can act and moves it by only 20 mV on a 10 us ramp, and raised the decoupler from 40 to 60 pF (0.2 nC at 3.3 V needs at least 56 pF). ND lv went from 4.5 to 3.1 V.
 
 **Clamp voltage over budget at slow and hot.** The clamp's own row (2.5 V across the rails at 1.33 A) read 2.51 V at slow_1p08V_105C on the schematic with 5 mm of big device. The device went to 5.6 mm (560 units), for 2.37 V there, which also lowers the PS hv figure from 7.04 to 6.91 V.
+
+## Drawn metal in the ESD rows
+
+**D1p over its row once the drawn path was in series.** With circuits/discharge_paths.sp in series, D1p read 5.24 V at 1.33 A at slow_1p08V_105C against its 5.0 V row (0.202 Ohm of drawn path at 27 C, 0.26 Ohm at 105 C). Lowering the path would have meant more PAD-side metal, and every PAD shape adds pad capacitance, so D1p grew by one column of units instead, to 1100 um. It now reads 4.90 V, and D1n, which stayed at 1000 um, 4.95 V.
+
+**Clamp over its row with its bars counted.** Counting the clamp's TopMetal2 bars from the ports to the stripes raised its path from 0.094 to 0.125 Ohm, and with the path in series the clamp read 2.59 V against 2.5 V at slow_1p08V_105C (5.6 mm). The big device grew by two rows to 6.7 mm, which costs no pad capacitance. It reads 2.38 V with its path.
+
+**Clamp bars counted twice in the loop.** The clamp's own figure runs along its bars from the port in their middle, and the pad frame's strap figure ran along the same bars from the cell's edge, where the straps really feed them. The PTP loop then read 0.697 Ohm against 0.7 Ohm. The frame now adds only the edge feed's excess over the clamp's own bar figure, and takes the VDD bar's first run on TopMetal2 alone, since the bar's three metals are tied only at the stripes. The loop reads 0.667 Ohm.
+
+**Frame cut field against a child's (pad_frame).** After D1p grew, the frame's TopVia1 field over the VSS crossing came 0.26 um from the TopVia1 field of pad_primary's spine, 26 TV1.b errors. The frame's field now starts at the spine's edge.
+
+**Slits against capacitors (pad_frame).** TopMetal2 wider than 30 um needs slits (Slt.c), and no slit may lie over a capacitor (Slt.e1). The clamp's bars are surrounded by its capacitors, so solid plates across them failed the kit's DRC. The straps cross the capacitors as 29 um strips, and the script checks Slt.c itself before it writes the GDS.
+
+**Drain finger over the current budget (pad_primary).** A D1 unit's 0.29 um Metal1 drain finger carried 13.3 mA, 46 mA/um against our 39.8 mA/um. It is now 0.58 um wide over the part nearest the drain band, where it carries more than 71% of the unit's current, for 14 fF of PAD wiring instead of 63 fF for a finger doubled over its whole length.
 
 ## Pad network
 
@@ -39,6 +53,8 @@ Each entry is a failure met while the first cut was built, with its cause and th
 **Systematic offset.** A mirror too narrow for M6 gave -1.3 to -2.1 mV. The mirror width went to 20 um, for under 0.6 mV.
 
 ## Benches
+
+**A search that never moved (power-up bench).** The first power-up deck searched for the fastest quiet ramp with `alterparam` and `reset` in a loop, and every run read 0.2 nA in the big device. `reset` drops the saved device current, so the vector was the device's last value alone, and the loop's vectors were lost each time a `tran` opened a new plot. The current is saved again after each reset and the search state is kept in variables.
 
 **Operating point on a capacitor-only node.** A block deck with OUT held only by capacitors failed its operating point, and gmin stepping left OUT at VDD. The node got a DC path, and idle levels now come from settled transients.
 
