@@ -46,7 +46,7 @@ Xota reff gate amp pb vdd_t vss_t ota
 XRFLT vref reff vss_t rppd w=0.5u l=194u
 XCFLT reff vss_t cap_cmim w=81.6u l=81.6u
 XRF out sum vss_t rppd w=1u l=77.2u
-XCF sum out cap_cmim w=21.5u l=21.5u
+XCF sum out cap_cmim w=22.2u l=22.2u
 
 * Tian probe: zero volts and zero amps at DC, so the operating point is untouched
 Vamp amp probe dc 0 ac 0

@@ -2,7 +2,7 @@
 
 Faiwick is a protected photodiode transimpedance channel for the optical sensing pin of a microcontroller, on IHP SG13G2. It holds the pad at 0.35 V, turns 0 to 20 uA of photocurrent from a 2 pF photodiode into 0.35 to 0.75 V for the on-chip ADC with 20 kOhm of transimpedance over more than 10 MHz, and carries its own input ESD network from bond pad to ADC input.
 
-The protection does not rely on a grounded-gate NMOS and junction breakdown. Drain-junction diodes of sg13_hv MOS (D1) take the zap from the pad to both rails, and an RC-triggered clamp on a 5.6 mm sg13_hv NMOS carries it between the rails in channel conduction. An rsil series resistor with a small secondary pair (D2) guards the input-pair gate. Every circuit is hand-written SPICE on the kit's devices.
+The protection does not rely on a grounded-gate NMOS and junction breakdown. Drain-junction diodes of sg13_hv MOS (D1) take the zap from the pad to both rails, and an RC-triggered clamp on a 6.7 mm sg13_hv NMOS carries it between the rails in channel conduction. An rsil series resistor with a small secondary pair (D2) guards the input-pair gate. Every circuit is hand-written SPICE on the kit's devices.
 
 ## Block diagram
 
@@ -12,7 +12,7 @@ The protection does not rely on a grounded-gate NMOS and junction breakdown. Dra
             │          │                                              │          │         │
            D1p       clamp                                           D2p       bias ─PB─┐  │
             │    (timer, 3 hv inverters,          0.5 Ohm line        │                 │  │
-  PAD ──────┼──── 5.6 mm NMOS, decoupler) ───────/\/\──── SUM ──RS──GATE ──────(-) OTA ─┴──┼── OUT
+  PAD ──────┼──── 6.7 mm NMOS, decoupler) ───────/\/\──── SUM ──RS──GATE ──────(-) OTA ─┴──┼── OUT
  (photodiode│          │                                   │          │   VREF ─RC─(+)     │  (2 pF)
   2 pF)    D1n         │                                   │         D2n                   │
             │          │                                   └───── RF ∥ CF ─────────────────┘
@@ -25,10 +25,11 @@ RF and CF return to SUM, the pad side of RS, so RS meets only the input-pair gat
 | block | ports | contents | drawn |
 |---|---|---|---|
 | faiwick | PAD OUT VREF VDD VSS | top level: the blocks, the pad line and rail buses, estimated wire loads between blocks | no |
-| pad_network | PAD SUM GATE VDD_P VSS_P VDD_T VSS_T | parent of pad_primary and pad_secondary | no |
-| pad_primary | PAD VDD_P VSS_P | D1n and D1p, 1000 um each, at the bond pad | yes |
-| pad_secondary | SUM GATE VDD_T VSS_T | RS (rsil, 1.5 kOhm), D2n and D2p (60 um each), beside the TIA | yes |
-| clamp | VDD VSS | 2 us rppd and cap_cmim timer, three sg13_hv inverters, 5.6 mm sg13_hv NMOS, 60 pF decoupler, 10 pF kick capacitor | yes |
+| pad_network | PAD SUM GATE VDD_P VSS_P VDD_T VSS_T | parent of pad_primary and pad_secondary, with the bond-pad feed and D1 paths | no |
+| pad_frame | PAD VDD VSS | the kit's bond pad, pad_primary and the clamp with the straps between them | yes, from the two drawn cells |
+| pad_primary | PAD VDD_P VSS_P | D1n (1000 um) and D1p (1100 um) at the bond pad, in double rings | yes |
+| pad_secondary | SUM GATE VDD_T VSS_T | RS (rsil, 1.5 kOhm), D2n and D2p (60 um each) in double rings, beside the TIA | yes |
+| clamp | VDD VSS | 2 us rppd and cap_cmim timer, three sg13_hv inverters, 6.7 mm sg13_hv NMOS, 60 pF decoupler, 10 pF kick capacitor | yes |
 | tia | SUM GATE VREF OUT PB VDD VSS | OTA, RF 19.9 kOhm (rppd), CF 0.70 pF (cap_cmim), 100 kOhm and 10 pF filter on VREF | no |
 | ota | INP INN OUT PB VDD VSS | two-stage Miller OTA, PMOS input pair, 0.65 mA at typical | no |
 | ota_input_pair | INP INN TAIL DP DN WELL | matched sg13_lv PMOS pair, 120 um each | yes |
@@ -38,45 +39,74 @@ The pad network is two cells because a drawn cell can hold only one substrate ne
 
 ## Layout
 
-The four drawn cells are placed by short KLayout scripts in layout/, one a cell, from the kit's PCells (nmosHV, pmosHV, pmos, rsil, rppd, cmim, ptap1, ntap1) in regular arrays with straight straps. `make layout` writes build/gds/CELL.gds and the pictures below. Each script also prints the resistance of its discharge path with its temperature coefficient, counting the straps' squares and every contact and via at Magic's worst values, and the worst current density of each metal and cut, and writes them beside the GDS (CELL.path, CELL.current).
+The four drawn cells and the pad frame are placed by short KLayout scripts in layout/, one a cell, from the kit's PCells (nmosHV, pmosHV, pmos, rsil, rppd, cmim, ptap1, ntap1, bondpad) in regular arrays with straight straps. `make layout` writes build/gds/CELL.gds and the pictures below. Each script also counts the resistance of its discharge path with its temperature coefficient (the straps' squares and every contact and via at Magic's worst values) and the worst current density of each metal and cut, and writes them beside the GDS (CELL.path, CELL.current). Sizes and path figures are from `make layout`, wiring from the merge step of `make extracted`, and the rows from `signoff run signoff/CELL.toml`, each on the cell's extraction with its own drawn path in series.
 
-| cell | size | own row, worst of three corners | wiring | discharge path |
+| cell | size | own row, worst of three corners | wiring | discharge path at 27 C |
 |---|---|---|---|---|
-| pad_primary | 114.3 x 85.2 um | D1 drop at 1.33 A: 4.92 V (D1p) and 4.61 V (D1n), at most 5.0 V | 578 fF | PAD to VDD_P 0.202 Ohm, VSS_P to PAD 0.199 Ohm |
+| pad_primary | 117.5 x 85.2 um | D1 drop at 1.33 A: 4.90 V (D1p) and 4.95 V (D1n), at most 5.0 V | 597 fF | PAD to VDD_P 0.2025 Ohm, VSS_P to PAD 0.1987 Ohm |
 | pad_secondary | 55.2 x 55.3 um | gate past a rail at 3 mA: 0.97 V, at most 1.0 V | 160 fF | |
-| clamp | 264.7 x 301.8 um | rails at 1.33 A: 2.37 V, at most 2.5 V | 2782 fF | VDD to VSS 0.125 Ohm |
+| clamp | 264.7 x 316.4 um | rails at 1.33 A: 2.38 V, at most 2.5 V | 3208 fF | VDD side 0.0560 Ohm, VSS side 0.0629 Ohm |
 | ota_input_pair | 34.1 x 16.9 um | offset sigma of the pair, 30 samples: 0.34 mV, at most 1.0 mV | 83 fF | |
-| pad_frame | 458.9 x 301.8 um | HBM PS at 2000 V on the frame alone: 7.44 V on hv, at most 8.0 V | 202 fF at PAD beyond pad_primary's | feed 0.041 Ohm, VDD strap 0.046 Ohm, VSS strap 0.053 Ohm |
+| pad_frame | 464.9 x 316.4 um | HBM PS at 2000 V on the frame alone: 6.97 V on hv, at most 8.0 V | 209 fF at PAD beyond pad_primary's | feed 0.0400 Ohm, VDD strap 0.0288 Ohm, VSS strap 0.0381 Ohm |
+
+D1p is 1100 um (11 columns of 10 units) and D1n 1000 um. With the drawn path in series D1p read 5.24 V at 1000 um, and lowering its path would have taken more PAD-side metal, so it grew by one column. The clamp's big device is 6.7 mm (12 rows of 56 units), up from 5.6 mm, for the same reason. It costs no pad capacitance.
 
 Every device tied to a pad has the double ring of the kit's latch-up guidelines. D1n and D2n sit in a p+ ring on their substrate net inside an n-well ring on their cell's VDD net, and D1p and D2p have an n+ ring inside their well and a p+ ring on the substrate net outside it. The kit's taps cannot abut at a corner, so plain Activ (under pSD on a p+ ring) closes the diffusion there. The outer rings are tied across the cell: in pad_primary by bars along the top and bottom on Metal4 (VDD_P) and Metal5 (VSS_P), in pad_secondary by a Metal3 and a Metal2 run on the right. These rings add 8 fF of PAD wiring to pad_primary and 13 fF of wiring to pad_secondary. The big clamp device and the input pair keep their single rings, and the big arrays carry tie strips so that no N+ lies far from a substrate tie. The input pair is common-centroid (ABBA over BAAB) with a dummy finger at each end of each row.
 
-The path figures count the farthest unit of each strap, which sees half the strap's end-to-end drop, and the run beyond an array, which carries its whole current. The clamp's figure includes its bars from the TopMetal2 ports to the stripes (15 mOhm a side). Each element takes the kit's temperature coefficient of its metal, combined by resistance in series and by conductance side by side, which is exact to first order (about 3500 ppm/K on pad_primary and 3650 ppm/K on the clamp). The pad_primary straps trade resistance for capacitance: PAD and rail metals share only Metal2 and Metal3, so each path is 0.20 Ohm rather than 0.09 Ohm, and the PAD wiring is about 380 fF rather than 893 fF. The longest HBM loop (PTP) is 0.53 Ohm against 0.7 Ohm.
+### Pad frame
 
-The kit gives only DC current limits, which do not fit a 150 ns pulse, so the discharge path is held to our own budget: a quarter of the density that heats a line adiabatically from 105 C to its melting point (660 C) within the HBM pulse, whose I^2 integral equals its peak's over 75 ns (scripts/current_density.py). Each metal's resistivity is its maximum sheet resistance times its thickness, averaged over that range with the kit's temperature coefficient. A cut gets its drawn area at Metal1's density, the lowest of the stack, shared evenly over the cuts of one landing. The cells carrying the zap are judged at its 1.33 A peak and pad_secondary at the 3 mA that RS lets through D2 (the d2_clamp row's current). The input pair carries no discharge current. A finger carries at any point the current of the contacts beyond it, and metals tied along a run share its current by conductance.
+The pad frame is the pad structure as it will sit on the chip: the kit's 80 um bond pad, pad_primary turned on its side and the clamp. It draws the feed from the bond pad on TopMetal2 to the middle of the PAD strap, down a via stack along the strap, and the straps from pad_primary's spines to the clamp on TopMetal2 and TopMetal1. The supply ports VDD and VSS sit on the clamp's own ports, where the supply pins' lines arrive. TopMetal2 wider than 30 um needs slits, and no slit may lie over a capacitor, while the clamp's bars are surrounded by its capacitors, so the straps cross them as strips of 29 um. The frame signs off flat in signoff/pad_frame.toml (DRC, LVS, our merge script over the whole frame, the rule rows), and its row runs HBM PS at 2000 V on the frame's own extraction with every drawn path in: scripts/frame_hbm.py gives each child its own side of the path elements before it runs the deck, because the flat netlist joins the children's rails.
 
-| layer | budget | pad_primary | pad_secondary | clamp |
-|---|---|---|---|---|
-| Metal1 | 39.8 mA/um | 32.8 (D1n drain finger, narrow part) | 3.6 | 8.2 (drain strip) |
-| Metal2, Metal3 | 48.8 mA/um | 38.0 (D1n drain stripe) | 3.0 | 3.5 |
-| Metal4, Metal5 | 48.8 mA/um | 6.2 | | 4.5 |
-| TopMetal1 | 215 mA/um | 55.4 (spine at its port) | | 22.1 |
-| TopMetal2 | 314 mA/um | | | 78.5 (VSS bar at its port) |
-| Cont | 2.43 mA a cut | 0.95 (D1n drain) | 0.26 | 0.17 |
-| Via1 | 3.42 mA a cut | 1.06 (D1p drain) | 0.20 | 0.47 |
-| Via2 to Via4 | 3.42 mA a cut | 0.42 | | 0.55 |
-| TopVia1 | 16.7 mA a cut | 1.03 | | 0.46 |
-| TopVia2 | 76.7 mA a cut | | | 2.73 |
+The bond pad with its feed adds 209 fF at PAD (`make extracted`, the frame's PAD wiring less pad_primary's), 152 fF of it the bond pad alone (a scratch extraction of the pad by itself). The locked pad capacitance row counts only what the protection adds, so this stays out of padcap and sits in faiwick.sp as the bond pad's wire load (Cw_pad, 202 fF).
+
+### Drawn resistance
+
+`make layout` gathers every path figure into circuits/discharge_paths.sp (generated, committed): one resistance at 27 C and one temperature coefficient for each element. The parents put each element in series where it lies: pad_network.sp the bond-pad feed and both D1 paths, faiwick.sp the frame's straps and the clamp's two sides, the PTP deck its second pad's straps. The cell benches (d1_drop, clamp_hold) put their own cell's path in series, and the frame's row all of them. Every deck that uses these includes the file, so a missing element stops ngspice. A test finds every element on every pad of each HBM deck's expanded netlist, and another fails when the committed file differs from what `make layout` writes.
+
+| element | Ohm at 27 C | ppm/K | from |
+|---|---|---|---|
+| feed | 0.0400 | 3713 | bond pad to the middle of the PAD strap (pad_frame) |
+| pad_to_vdd | 0.2025 | 3492 | PAD strap through D1p to the VDD_P port (pad_primary) |
+| vss_to_pad | 0.1987 | 3490 | VSS_P port through D1n to the PAD strap (pad_primary) |
+| vdd_strap | 0.0288 | 3800 | VDD_P spine to the clamp's VDD bar (pad_frame) |
+| vss_strap | 0.0381 | 3800 | VSS_P spine to the clamp's VSS bar (pad_frame) |
+| clamp_vdd | 0.0560 | 3655 | VDD port to the big device (clamp) |
+| clamp_vss | 0.0629 | 3665 | big device to the VSS port (clamp) |
+
+The path figures count the farthest unit of each strap, which sees half the strap's end-to-end drop, and the run beyond an array, which carries its whole current. The clamp's own figure runs along its bars from the ports in their middle, and the frame adds only the excess of its edge feed over that. Each element takes the kit's temperature coefficient of its metal, combined by resistance in series and by conductance side by side, which is exact to first order. The kit gives none for contacts and vias, so a cut takes its upper metal's. The longest HBM loop (PTP: both pads' feeds and D1 paths, both straps and the clamp) is 0.667 Ohm against our 0.7 Ohm at 27 C. The pad_primary straps trade resistance for capacitance: PAD and rail metals share only Metal2 and Metal3, so each path is 0.20 Ohm rather than 0.09 Ohm, and the PAD wiring is about 400 fF rather than 893 fF.
+
+A planted fault (tests/faults/pad_primary_spine_metal2.patch) leaves pad_primary's rail spines on Metal2 alone. `make layout` then writes D1p's path about 0.07 Ohm higher, and the D1 row reads 5.02 V at slow_1p08V_105C, so the D1 row must fail.
+
+### Current density
+
+The kit gives only DC current limits, which do not fit a 150 ns pulse, so the discharge path is held to our own budget: a quarter of the density that heats a line adiabatically from 105 C to its melting point (660 C) within the HBM pulse, whose I^2 integral equals its peak's over 75 ns (scripts/current_density.py). Each metal's resistivity is its maximum sheet resistance times its thickness, averaged over that range with the kit's temperature coefficient. A cut gets its drawn area at Metal1's density, the lowest of the stack, shared evenly over the cuts of one landing. The cells carrying the zap are judged at its 1.33 A peak and pad_secondary at the 3 mA that RS lets through D2 (the d2_clamp row's current). The input pair carries no discharge current. A finger carries at any point the current of the contacts beyond it, and metals tied along a run share its current by conductance. The frame takes the whole peak through the narrowest piece of each strap, which reads high. A test holds every figure within its budget.
+
+| layer | budget | pad_primary | pad_secondary | clamp | pad_frame |
+|---|---|---|---|---|---|
+| Metal1 | 39.8 mA/um | 32.8 (D1n drain finger, narrow part) | 3.6 | 6.8 (drain strip) | |
+| Metal2, Metal3 | 48.8 mA/um | 38.0 (D1n drain stripe) | 3.0 | 2.9 | |
+| Metal4, Metal5 | 48.8 mA/um | 6.2 | | 4.5 | |
+| TopMetal1 | 215 mA/um | 55.4 (spine at its port) | | 22.1 | |
+| TopMetal2 | 314 mA/um | | | 78.5 (VSS bar at its port) | 52.4 (VDD strip) |
+| Cont | 2.43 mA a cut | 0.95 (D1n drain) | 0.26 | 0.14 | |
+| Via1 | 3.42 mA a cut | 1.05 (D1p drain) | 0.20 | 0.40 | |
+| Via2 to Via4 | 3.42 mA a cut | 0.42 | | 0.45 | 0.34 (feed landing) |
+| TopVia1 | 16.7 mA a cut | 1.03 | | 0.40 | 1.44 (feed landing) |
+| TopVia2 | 76.7 mA a cut | | | 2.35 | 3.69 (feed landing) |
 
 A D1 unit's two channels share one drain finger, which carries the unit's 13.3 mA. At the 0.29 um that fits between the gates that is 46 mA/um, so the finger is 0.58 um wide, overlapping the gates, from 3.5 um on, beyond 71% of its contacts. That costs 14 fF of PAD wiring, against 63 fF for a finger doubled over its whole length. No second metal fits over the finger, because the rail stripes cover the rows on Metal2 and Metal3.
 
-The pad frame places the kit's 80 um bond pad, pad_primary turned on its side and the clamp. It draws the feed from the bond pad to the middle of the PAD strap, and the straps from pad_primary's spines to the clamp, on the top metals. The clamp's bars are surrounded by its capacitors, where TopMetal2 may carry no slits, so the straps cross them as strips of 29 um. `make layout` gathers every path figure into circuits/discharge_paths.sp, which the parents and the cell benches put in series, each element with its metal's temperature coefficient.
+### Sign-off of the drawn cells
 
 Each cell signs off in its own configuration (signoff/CELL.toml): the kit's KLayout DRC deck, LVS, extraction of capacitance, its own row, and our own rule measurement. Magic extracts each PCell finger by finger, which in the kit's models drops 0.6 to 0.8 V less at 1.33 A than the drawn unit, so scripts/merge_units.py merges the fingers (and series resistor segments) back into the schematic's units and keeps Magic's capacitors, and every configuration simulates that netlist (`make extracted`).
 
-scripts/rule_check.py measures three of the kit's rules on the drawn cells: LU.a (every P+ in an n-well within 20 um of an N+ tie in the same well), LU.b (every N+ outside a well within 20 um of a substrate tie) and the spacing beside wide metal. The worst LU.a distance is 15.9 um (D1p), the worst LU.b distance 10.5 um (clamp), and the smallest wide-metal margin is 0.02 um (Mn.e in the clamp, M1.e in both pad cells). On a scratch layout of two Metal2 lines 0.8 um wide at 0.22 um the kit's own deck reported no Mn.e error, so these rows are the only check of that rule here. A planted fault (tests/faults/pad_primary_no_ties.patch) leaves out every substrate tie of pad_primary, D1n's ring and strips and D1p's outer p+ ring, and must fail the kit's DRC, LVS and our LU.b row.
+The merged MOS units carry the kit's pre_layout=1, where Magic's own device lines say 0. With 1 the models add the gate's fringe and overlap capacitance to its own contacts, which Magic does not extract, so this keeps the larger and more complete figure. `make extracted PRE_LAYOUT=0` gives the other setting for comparison (see Results).
+
+scripts/rule_check.py measures three of the kit's rules on the drawn cells: LU.a (every P+ in an n-well within 20 um of an N+ tie in the same well), LU.b (every N+ outside a well within 20 um of a substrate tie) and the spacing beside wide metal. The worst LU.a distance is 18.1 um (D1p, in pad_primary and the frame), the worst LU.b distance 10.5 um (clamp), and the smallest wide-metal margin is 0.02 um (Mn.e in the clamp and the frame, M1.e in the pad cells and the frame). On a scratch layout of two Metal2 lines 0.8 um wide at 0.22 um the kit's own deck reported no Mn.e error, so these rows are the only check of that rule here. A planted fault (tests/faults/pad_primary_no_ties.patch) leaves out every substrate tie of pad_primary, D1n's ring and strips and D1p's outer p+ ring, and must fail the kit's DRC, LVS and our LU.b row.
 
 ![pad_primary](doc/layout_pad_primary.png) ![pad_secondary](doc/layout_pad_secondary.png)
 ![clamp](doc/layout_clamp.png) ![ota_input_pair](doc/layout_ota_input_pair.png)
+![pad_frame](doc/layout_pad_frame.png)
 
 ## Results
 
