@@ -8,102 +8,102 @@ schematic. Rows with a stretch goal are marked; they gate nothing. The HBM bench
 | crossing | block | bench | row or figure | value | limit | result |
 |---|---|---|---|---|---|---|
 | ff_1p08V_105C_bcs | TIA and OTA | ac | transimpedance | 18.15 kOhm | at least 17.6, at most 22.4 | met |
-| ff_1p08V_105C_bcs | TIA and OTA | ac | bandwidth | 19.45 MHz | at least 10 | met |
-| ff_1p08V_105C_bcs | TIA and OTA | ac | peaking | 0.4867 dB | at most 1 | met |
-| ff_1p08V_105C_bcs | whole channel | dc | offset_a | -0.001834 | | no row at this corner |
-| ff_1p08V_105C_bcs | whole channel | dc | offset_b | -0.001834 | | no row at this corner |
-| ff_1p08V_105C_bcs | whole channel | dc | offset_mv | -1.834 | | no row at this corner |
-| ff_1p08V_105C_bcs | protection under HBM | hbm_nd | hbm_gate_nd | 0.8001 V | at most 4 | met |
-| ff_1p08V_105C_bcs | protection under HBM | hbm_nd | hbm_lv_nd | 2.885 V | at most 5 | met |
-| ff_1p08V_105C_bcs | protection under HBM | hbm_nd | hbm_hv_nd | 5.945 V | at most 8 | met |
-| ff_1p08V_105C_bcs | protection under HBM | hbm_ps | hbm_gate_ps | 2.835 V | at most 4 | met |
-| ff_1p08V_105C_bcs | protection under HBM | hbm_ps | hbm_lv_ps | 2.739 V | at most 5 | met |
-| ff_1p08V_105C_bcs | protection under HBM | hbm_ps | hbm_hv_ps | 6.143 V | at most 8 | met |
-| ff_1p08V_105C_bcs | pad network and clamp | leakage | leakage | 0.2563 uA | at most 2 | met |
-| ff_1p08V_105C_bcs | TIA and OTA | loop | stability | 49.43 deg | at least 45 | met |
-| ff_1p08V_105C_bcs | TIA and OTA | noise | noise | 6.051 nA rms | at most 8 | met |
-| ff_1p08V_105C_bcs | pad network | padcap | pad_capacitance | 1348 fF | at most 200 | missed |
-| ff_1p08V_105C_bcs | pad network | padcap | pad_capacitance_stretch | 1348 fF | at most 120 | missed (stretch) |
-| ff_1p08V_105C_bcs | clamp | ramp | clamp_ramp | 1.358 uA | at most 100 | met |
+| ff_1p08V_105C_bcs | TIA and OTA | ac | bandwidth | 18.46 MHz | at least 10 | met |
+| ff_1p08V_105C_bcs | TIA and OTA | ac | peaking | 0.3307 dB | at most 1 | met |
+| ff_1p08V_105C_bcs | whole channel | dc | offset_a | -0.0019 | | no row at this corner |
+| ff_1p08V_105C_bcs | whole channel | dc | offset_b | -0.0019 | | no row at this corner |
+| ff_1p08V_105C_bcs | whole channel | dc | offset_mv | -1.9 | | no row at this corner |
+| ff_1p08V_105C_bcs | protection under HBM | hbm_nd | hbm_gate_nd | 0.8214 V | at most 4 | met |
+| ff_1p08V_105C_bcs | protection under HBM | hbm_nd | hbm_lv_nd | 2.95 V | at most 5 | met |
+| ff_1p08V_105C_bcs | protection under HBM | hbm_nd | hbm_hv_nd | 6.347 V | at most 8 | met |
+| ff_1p08V_105C_bcs | protection under HBM | hbm_ps | hbm_gate_ps | 2.873 V | at most 4 | met |
+| ff_1p08V_105C_bcs | protection under HBM | hbm_ps | hbm_lv_ps | 2.776 V | at most 5 | met |
+| ff_1p08V_105C_bcs | protection under HBM | hbm_ps | hbm_hv_ps | 6.268 V | at most 8 | met |
+| ff_1p08V_105C_bcs | pad network and clamp | leakage | leakage | 0.2903 uA | at most 2 | met |
+| ff_1p08V_105C_bcs | TIA and OTA | loop | stability | 50.66 deg | at least 45 | met |
+| ff_1p08V_105C_bcs | TIA and OTA | noise | noise | 6.266 nA rms | at most 8 | met |
+| ff_1p08V_105C_bcs | pad network | padcap | pad_capacitance | 1421 fF | at most 200 | missed |
+| ff_1p08V_105C_bcs | pad network | padcap | pad_capacitance_stretch | 1421 fF | at most 120 | missed (stretch) |
+| ff_1p08V_105C_bcs | clamp | ramp | clamp_ramp | 1.385 uA | at most 100 | met |
 | ff_1p08V_105C_bcs | bias | startup | bias_startup | 1 | at least 0.95, at most 1.05 | met |
-| ff_1p08V_105C_bcs | whole channel | supply | supply_current | 0.9878 mA | at most 2.5 | met |
+| ff_1p08V_105C_bcs | whole channel | supply | supply_current | 0.9879 mA | at most 2.5 | met |
 | ff_1p08V_105C_wcs | TIA and OTA | ac | transimpedance | 22.17 kOhm | at least 17.6, at most 22.4 | met |
-| ff_1p08V_105C_wcs | TIA and OTA | ac | bandwidth | 13.15 MHz | at least 10 | met |
-| ff_1p08V_105C_wcs | TIA and OTA | ac | peaking | 0.03293 dB | at most 1 | met |
-| ff_1p08V_105C_wcs | whole channel | dc | offset_a | -0.001579 | | no row at this corner |
-| ff_1p08V_105C_wcs | whole channel | dc | offset_b | -0.001579 | | no row at this corner |
-| ff_1p08V_105C_wcs | whole channel | dc | offset_mv | -1.579 | | no row at this corner |
-| ff_1p08V_105C_wcs | protection under HBM | hbm_nd | hbm_gate_nd | 0.7578 V | at most 4 | met |
-| ff_1p08V_105C_wcs | protection under HBM | hbm_nd | hbm_lv_nd | 2.808 V | at most 5 | met |
-| ff_1p08V_105C_wcs | protection under HBM | hbm_nd | hbm_hv_nd | 5.946 V | at most 8 | met |
-| ff_1p08V_105C_wcs | protection under HBM | hbm_ps | hbm_gate_ps | 2.789 V | at most 4 | met |
-| ff_1p08V_105C_wcs | protection under HBM | hbm_ps | hbm_lv_ps | 2.695 V | at most 5 | met |
-| ff_1p08V_105C_wcs | protection under HBM | hbm_ps | hbm_hv_ps | 6.143 V | at most 8 | met |
-| ff_1p08V_105C_wcs | pad network and clamp | leakage | leakage | 0.2563 uA | at most 2 | met |
-| ff_1p08V_105C_wcs | TIA and OTA | loop | stability | 54.87 deg | at least 45 | met |
-| ff_1p08V_105C_wcs | TIA and OTA | noise | noise | 6.216 nA rms | at most 8 | met |
-| ff_1p08V_105C_wcs | pad network | padcap | pad_capacitance | 1348 fF | at most 200 | missed |
-| ff_1p08V_105C_wcs | pad network | padcap | pad_capacitance_stretch | 1348 fF | at most 120 | missed (stretch) |
-| ff_1p08V_105C_wcs | clamp | ramp | clamp_ramp | 5.937 uA | at most 100 | met |
+| ff_1p08V_105C_wcs | TIA and OTA | ac | bandwidth | 12.39 MHz | at least 10 | met |
+| ff_1p08V_105C_wcs | TIA and OTA | ac | peaking | 0 dB | at most 1 | met |
+| ff_1p08V_105C_wcs | whole channel | dc | offset_a | -0.00166 | | no row at this corner |
+| ff_1p08V_105C_wcs | whole channel | dc | offset_b | -0.00166 | | no row at this corner |
+| ff_1p08V_105C_wcs | whole channel | dc | offset_mv | -1.66 | | no row at this corner |
+| ff_1p08V_105C_wcs | protection under HBM | hbm_nd | hbm_gate_nd | 0.7767 V | at most 4 | met |
+| ff_1p08V_105C_wcs | protection under HBM | hbm_nd | hbm_lv_nd | 2.869 V | at most 5 | met |
+| ff_1p08V_105C_wcs | protection under HBM | hbm_nd | hbm_hv_nd | 6.348 V | at most 8 | met |
+| ff_1p08V_105C_wcs | protection under HBM | hbm_ps | hbm_gate_ps | 2.827 V | at most 4 | met |
+| ff_1p08V_105C_wcs | protection under HBM | hbm_ps | hbm_lv_ps | 2.732 V | at most 5 | met |
+| ff_1p08V_105C_wcs | protection under HBM | hbm_ps | hbm_hv_ps | 6.269 V | at most 8 | met |
+| ff_1p08V_105C_wcs | pad network and clamp | leakage | leakage | 0.2903 uA | at most 2 | met |
+| ff_1p08V_105C_wcs | TIA and OTA | loop | stability | 56.01 deg | at least 45 | met |
+| ff_1p08V_105C_wcs | TIA and OTA | noise | noise | 6.487 nA rms | at most 8 | met |
+| ff_1p08V_105C_wcs | pad network | padcap | pad_capacitance | 1421 fF | at most 200 | missed |
+| ff_1p08V_105C_wcs | pad network | padcap | pad_capacitance_stretch | 1421 fF | at most 120 | missed (stretch) |
+| ff_1p08V_105C_wcs | clamp | ramp | clamp_ramp | 6.183 uA | at most 100 | met |
 | ff_1p08V_105C_wcs | bias | startup | bias_startup | 1 | at least 0.95, at most 1.05 | met |
 | ff_1p08V_105C_wcs | whole channel | supply | supply_current | 0.7577 mA | at most 2.5 | met |
 | ss_1p08V_m40C_bcs | TIA and OTA | ac | transimpedance | 17.73 kOhm | at least 17.6, at most 22.4 | met |
-| ss_1p08V_m40C_bcs | TIA and OTA | ac | bandwidth | 19.07 MHz | at least 10 | met |
-| ss_1p08V_m40C_bcs | TIA and OTA | ac | peaking | 0.5931 dB | at most 1 | met |
+| ss_1p08V_m40C_bcs | TIA and OTA | ac | bandwidth | 18.14 MHz | at least 10 | met |
+| ss_1p08V_m40C_bcs | TIA and OTA | ac | peaking | 0.4398 dB | at most 1 | met |
 | ss_1p08V_m40C_bcs | whole channel | dc | offset_a | 0.0005125 | | no row at this corner |
 | ss_1p08V_m40C_bcs | whole channel | dc | offset_b | 0.0005125 | | no row at this corner |
 | ss_1p08V_m40C_bcs | whole channel | dc | offset_mv | 0.5125 | | no row at this corner |
-| ss_1p08V_m40C_bcs | protection under HBM | hbm_nd | hbm_gate_nd | 0.9774 V | at most 4 | met |
-| ss_1p08V_m40C_bcs | protection under HBM | hbm_nd | hbm_lv_nd | 3.193 V | at most 5 | met |
-| ss_1p08V_m40C_bcs | protection under HBM | hbm_nd | hbm_hv_nd | 6.168 V | at most 8 | met |
-| ss_1p08V_m40C_bcs | protection under HBM | hbm_ps | hbm_gate_ps | 3.07 V | at most 4 | met |
-| ss_1p08V_m40C_bcs | protection under HBM | hbm_ps | hbm_lv_ps | 2.795 V | at most 5 | met |
-| ss_1p08V_m40C_bcs | protection under HBM | hbm_ps | hbm_hv_ps | 6.539 V | at most 8 | met |
-| ss_1p08V_m40C_bcs | pad network and clamp | leakage | leakage | 0.01924 uA | at most 2 | met |
-| ss_1p08V_m40C_bcs | TIA and OTA | loop | stability | 50.78 deg | at least 45 | met |
-| ss_1p08V_m40C_bcs | TIA and OTA | noise | noise | 4.656 nA rms | at most 8 | met |
-| ss_1p08V_m40C_bcs | pad network | padcap | pad_capacitance | 1355 fF | at most 200 | missed |
-| ss_1p08V_m40C_bcs | pad network | padcap | pad_capacitance_stretch | 1355 fF | at most 120 | missed (stretch) |
-| ss_1p08V_m40C_bcs | clamp | ramp | clamp_ramp | 6.576 uA | at most 100 | met |
+| ss_1p08V_m40C_bcs | protection under HBM | hbm_nd | hbm_gate_nd | 0.992 V | at most 4 | met |
+| ss_1p08V_m40C_bcs | protection under HBM | hbm_nd | hbm_lv_nd | 3.229 V | at most 5 | met |
+| ss_1p08V_m40C_bcs | protection under HBM | hbm_nd | hbm_hv_nd | 6.339 V | at most 8 | met |
+| ss_1p08V_m40C_bcs | protection under HBM | hbm_ps | hbm_gate_ps | 3.018 V | at most 4 | met |
+| ss_1p08V_m40C_bcs | protection under HBM | hbm_ps | hbm_lv_ps | 2.742 V | at most 5 | met |
+| ss_1p08V_m40C_bcs | protection under HBM | hbm_ps | hbm_hv_ps | 6.382 V | at most 8 | met |
+| ss_1p08V_m40C_bcs | pad network and clamp | leakage | leakage | 0.02139 uA | at most 2 | met |
+| ss_1p08V_m40C_bcs | TIA and OTA | loop | stability | 51.97 deg | at least 45 | met |
+| ss_1p08V_m40C_bcs | TIA and OTA | noise | noise | 4.814 nA rms | at most 8 | met |
+| ss_1p08V_m40C_bcs | pad network | padcap | pad_capacitance | 1428 fF | at most 200 | missed |
+| ss_1p08V_m40C_bcs | pad network | padcap | pad_capacitance_stretch | 1428 fF | at most 120 | missed (stretch) |
+| ss_1p08V_m40C_bcs | clamp | ramp | clamp_ramp | 6.856 uA | at most 100 | met |
 | ss_1p08V_m40C_bcs | bias | startup | bias_startup | 1 | at least 0.95, at most 1.05 | met |
 | ss_1p08V_m40C_bcs | whole channel | supply | supply_current | 0.5313 mA | at most 2.5 | met |
 | ss_1p08V_m40C_wcs | TIA and OTA | ac | transimpedance | 21.65 kOhm | at least 17.6, at most 22.4 | met |
-| ss_1p08V_m40C_wcs | TIA and OTA | ac | bandwidth | 12.98 MHz | at least 10 | met |
-| ss_1p08V_m40C_wcs | TIA and OTA | ac | peaking | 0.124 dB | at most 1 | met |
+| ss_1p08V_m40C_wcs | TIA and OTA | ac | bandwidth | 12.27 MHz | at least 10 | met |
+| ss_1p08V_m40C_wcs | TIA and OTA | ac | peaking | 0.0482 dB | at most 1 | met |
 | ss_1p08V_m40C_wcs | whole channel | dc | offset_a | 0.0005287 | | no row at this corner |
 | ss_1p08V_m40C_wcs | whole channel | dc | offset_b | 0.0005287 | | no row at this corner |
 | ss_1p08V_m40C_wcs | whole channel | dc | offset_mv | 0.5287 | | no row at this corner |
-| ss_1p08V_m40C_wcs | protection under HBM | hbm_nd | hbm_gate_nd | 0.9257 V | at most 4 | met |
-| ss_1p08V_m40C_wcs | protection under HBM | hbm_nd | hbm_lv_nd | 3.103 V | at most 5 | met |
-| ss_1p08V_m40C_wcs | protection under HBM | hbm_nd | hbm_hv_nd | 6.169 V | at most 8 | met |
-| ss_1p08V_m40C_wcs | protection under HBM | hbm_ps | hbm_gate_ps | 3.022 V | at most 4 | met |
-| ss_1p08V_m40C_wcs | protection under HBM | hbm_ps | hbm_lv_ps | 2.751 V | at most 5 | met |
-| ss_1p08V_m40C_wcs | protection under HBM | hbm_ps | hbm_hv_ps | 6.54 V | at most 8 | met |
-| ss_1p08V_m40C_wcs | pad network and clamp | leakage | leakage | 0.01926 uA | at most 2 | met |
-| ss_1p08V_m40C_wcs | TIA and OTA | loop | stability | 56.13 deg | at least 45 | met |
-| ss_1p08V_m40C_wcs | TIA and OTA | noise | noise | 4.746 nA rms | at most 8 | met |
-| ss_1p08V_m40C_wcs | pad network | padcap | pad_capacitance | 1355 fF | at most 200 | missed |
-| ss_1p08V_m40C_wcs | pad network | padcap | pad_capacitance_stretch | 1355 fF | at most 120 | missed (stretch) |
-| ss_1p08V_m40C_wcs | clamp | ramp | clamp_ramp | 4.93 uA | at most 100 | met |
+| ss_1p08V_m40C_wcs | protection under HBM | hbm_nd | hbm_gate_nd | 0.9398 V | at most 4 | met |
+| ss_1p08V_m40C_wcs | protection under HBM | hbm_nd | hbm_lv_nd | 3.135 V | at most 5 | met |
+| ss_1p08V_m40C_wcs | protection under HBM | hbm_nd | hbm_hv_nd | 6.341 V | at most 8 | met |
+| ss_1p08V_m40C_wcs | protection under HBM | hbm_ps | hbm_gate_ps | 2.971 V | at most 4 | met |
+| ss_1p08V_m40C_wcs | protection under HBM | hbm_ps | hbm_lv_ps | 2.699 V | at most 5 | met |
+| ss_1p08V_m40C_wcs | protection under HBM | hbm_ps | hbm_hv_ps | 6.384 V | at most 8 | met |
+| ss_1p08V_m40C_wcs | pad network and clamp | leakage | leakage | 0.02141 uA | at most 2 | met |
+| ss_1p08V_m40C_wcs | TIA and OTA | loop | stability | 57.24 deg | at least 45 | met |
+| ss_1p08V_m40C_wcs | TIA and OTA | noise | noise | 4.946 nA rms | at most 8 | met |
+| ss_1p08V_m40C_wcs | pad network | padcap | pad_capacitance | 1428 fF | at most 200 | missed |
+| ss_1p08V_m40C_wcs | pad network | padcap | pad_capacitance_stretch | 1428 fF | at most 120 | missed (stretch) |
+| ss_1p08V_m40C_wcs | clamp | ramp | clamp_ramp | 5.182 uA | at most 100 | met |
 | ss_1p08V_m40C_wcs | bias | startup | bias_startup | 1 | at least 0.95, at most 1.05 | met |
 | ss_1p08V_m40C_wcs | whole channel | supply | supply_current | 0.4065 mA | at most 2.5 | met |
 | ss_1p32V_105C_bcs | TIA and OTA | ac | transimpedance | 18.15 kOhm | at least 17.6, at most 22.4 | met |
-| ss_1p32V_105C_bcs | TIA and OTA | ac | bandwidth | 19.51 MHz | at least 10 | met |
-| ss_1p32V_105C_bcs | TIA and OTA | ac | peaking | 0.429 dB | at most 1 | met |
-| ss_1p32V_105C_bcs | whole channel | dc | offset_a | -0.001059 | | no row at this corner |
-| ss_1p32V_105C_bcs | whole channel | dc | offset_b | -0.001059 | | no row at this corner |
-| ss_1p32V_105C_bcs | whole channel | dc | offset_mv | -1.059 | | no row at this corner |
-| ss_1p32V_105C_bcs | protection under HBM | hbm_nd | hbm_gate_nd | 0.8716 V | at most 4 | met |
-| ss_1p32V_105C_bcs | protection under HBM | hbm_nd | hbm_lv_nd | 3.225 V | at most 5 | met |
-| ss_1p32V_105C_bcs | protection under HBM | hbm_nd | hbm_hv_nd | 6.634 V | at most 8 | met |
-| ss_1p32V_105C_bcs | protection under HBM | hbm_ps | hbm_gate_ps | 3.169 V | at most 4 | met |
-| ss_1p32V_105C_bcs | protection under HBM | hbm_ps | hbm_lv_ps | 2.998 V | at most 5 | met |
-| ss_1p32V_105C_bcs | protection under HBM | hbm_ps | hbm_hv_ps | 6.909 V | at most 8 | met |
-| ss_1p32V_105C_bcs | pad network and clamp | leakage | leakage | 0.01924 uA | at most 2 | met |
-| ss_1p32V_105C_bcs | TIA and OTA | loop | stability | 50.13 deg | at least 45 | met |
-| ss_1p32V_105C_bcs | TIA and OTA | noise | noise | 6.056 nA rms | at most 8 | met |
-| ss_1p32V_105C_bcs | pad network | padcap | pad_capacitance | 1361 fF | at most 200 | missed |
-| ss_1p32V_105C_bcs | pad network | padcap | pad_capacitance_stretch | 1361 fF | at most 120 | missed (stretch) |
-| ss_1p32V_105C_bcs | clamp | ramp | clamp_ramp | 1.548 uA | at most 100 | met |
+| ss_1p32V_105C_bcs | TIA and OTA | ac | bandwidth | 18.51 MHz | at least 10 | met |
+| ss_1p32V_105C_bcs | TIA and OTA | ac | peaking | 0.2815 dB | at most 1 | met |
+| ss_1p32V_105C_bcs | whole channel | dc | offset_a | -0.001066 | | no row at this corner |
+| ss_1p32V_105C_bcs | whole channel | dc | offset_b | -0.001066 | | no row at this corner |
+| ss_1p32V_105C_bcs | whole channel | dc | offset_mv | -1.066 | | no row at this corner |
+| ss_1p32V_105C_bcs | protection under HBM | hbm_nd | hbm_gate_nd | 0.8926 V | at most 4 | met |
+| ss_1p32V_105C_bcs | protection under HBM | hbm_nd | hbm_lv_nd | 3.283 V | at most 5 | met |
+| ss_1p32V_105C_bcs | protection under HBM | hbm_nd | hbm_hv_nd | 7.009 V | at most 8 | met |
+| ss_1p32V_105C_bcs | protection under HBM | hbm_ps | hbm_gate_ps | 3.179 V | at most 4 | met |
+| ss_1p32V_105C_bcs | protection under HBM | hbm_ps | hbm_lv_ps | 3.007 V | at most 5 | met |
+| ss_1p32V_105C_bcs | protection under HBM | hbm_ps | hbm_hv_ps | 6.943 V | at most 8 | met |
+| ss_1p32V_105C_bcs | pad network and clamp | leakage | leakage | 0.02139 uA | at most 2 | met |
+| ss_1p32V_105C_bcs | TIA and OTA | loop | stability | 51.34 deg | at least 45 | met |
+| ss_1p32V_105C_bcs | TIA and OTA | noise | noise | 6.271 nA rms | at most 8 | met |
+| ss_1p32V_105C_bcs | pad network | padcap | pad_capacitance | 1435 fF | at most 200 | missed |
+| ss_1p32V_105C_bcs | pad network | padcap | pad_capacitance_stretch | 1435 fF | at most 120 | missed (stretch) |
+| ss_1p32V_105C_bcs | clamp | ramp | clamp_ramp | 1.587 uA | at most 100 | met |
 | ss_1p32V_105C_bcs | bias | startup | bias_startup | 1 | at least 0.95, at most 1.05 | met |
 | ss_1p32V_105C_bcs | whole channel | supply | supply_current | 1.044 mA | at most 2.5 | met |
