@@ -16,15 +16,15 @@ The plan was reviewed before any circuit was drawn, by working concrete cases th
    * - R1
      - CF written in fF and left out of the loop's natural frequency: 0.6 fF gives zeta 0.12, 12.5 dB of peaking and 14 deg of phase margin.
      - blocker
-     - CF is 0.70 pF of cap_cmim, and omega_0 squared is omega_u / (RF (C_T + CF)).
+     - CF is a cap_cmim of 0.74 pF (0.70 pF until case C6), and omega_0 squared is omega_u / (RF (C_T + CF)).
      - ac.peaking_db and loop.pm_deg at fast_1p32V_m40C, ac.bw_mhz at slow_1p08V_105C
-     - Met: 0.24 dB and 54.1 deg at fast_1p32V_m40C, 13.0 MHz at slow_1p08V_105C (0.074 dB, 56.6 deg and 13.0 MHz on the schematic)
+     - Met: 0.14 dB of peaking at fast_1p32V_m40C, 54.8 deg of phase margin worst over the corners and both photocurrents, and 12.27 MHz worst (slow_1p08V_m40C; 12.31 MHz at slow_1p08V_105C). On the schematic 0.009 dB, 56.95 deg and 12.26 MHz
    * - R2
      - A second pole at only 3 f_0 costs about 20 deg: 37 deg of margin at typical and 2.5 dB of peaking at fast.
      - major
      - Second pole at 2 f_u or more (gm2 about 4 mS at 450 uA, Cc 2.06 pF). The OTA block run at typical gives f_u 96 MHz and an effective second pole of 214 MHz.
      - loop.pm_deg at 0 and 20 uA, every corner
-     - Met: 53.7 deg or more at every corner and both photocurrents (55.8 deg on the schematic)
+     - Met: 54.8 deg or more at every corner and both photocurrents (56.95 deg on the schematic)
    * - R3
      - RF window nearly used up: 20.0 kOhm becomes 22.33 kOhm at slow_1p08V_105C against 22.4 kOhm.
      - major
@@ -36,19 +36,19 @@ The plan was reviewed before any circuit was drawn, by working concrete cases th
      - blocker
      - D1 is sized by channel width, 1000 um a device (w=10u ng=2 m=100), so the reverse-mode channel carries the zap.
      - hbm_* hv_max_v at every corner
-     - Met: 6.91 V worst (PS, slow_1p08V_105C)
+     - Met: 7.01 V worst (ND, slow_1p08V_105C), with every drawn path in series (case H1). D1p is now 1100 um
    * - R5
      - 1000 um of D1 a device adds about 0.8 pF at the pad, against 200 fF.
      - blocker for one row
      - The stress rows are met first, and the capacitance row stays pending until three attempts are recorded.
      - padcap.cpad_ff at every corner
-     - Open: 1329 to 1371 fF on the extracted core (1346 fF at typical), 933 to 975 fF on the schematic, with D1 of 1000 um a device. The drawn straps add 358 fF at PAD (case C3). The three attempts, each in its own record under doc/attempts/, were run on the schematic. Attempt 1 was run in scratch decks at typical. Attempts 2 and 3 were run on scratch copies of the product with signoff sim: the size given below with hbm_ps, hbm_nd, hbm_pd and hbm_ns at 2000 V at all four corners, the next smaller size at slow_1p08V_105C only, and padcap at typ_1p20V_27C and slow_1p08V_105C. (1) Least capacitance per micron: two 5 um fingers at minimum L are already the best split; ng=1 and ng=4 cost 12 to 33% more for the same drop, so 1000 um stays at 950 fF. (2) Gate-driven primaries, D1p gate on the clamp's N2 and D1n gate on its BG, 5 mm clamp: 600 um a device is the least that keeps hv under 8.0 V (7.28 V worst, ND at slow_1p08V_105C) and gives 629 fF; at 500 um PD reaches 8.22 V, because the PD path does not pass the clamp and its gate drive does not help there. (3) Strongest practical clamp, a 10 mm big NMOS with the primaries as now: 700 um a device gives hv 7.97 V worst (PS, slow_1p08V_105C) and 709 fF; at 600 um PS reaches 8.81 V. The best figure, 629 fF, is three times the limit: a device small enough for 200 fF (at most about 190 um) drops more than 8 V alone at 1.33 A in the kit's models. None of the attempts is taken into the product: each lowers the hv margin and none meets the row
+     - Open: 1401 to 1446 fF on the extracted core (1419 fF at typical), 963 to 1008 fF on the schematic, with D1n of 1000 um and D1p of 1100 um. The bond pad itself is not counted (case H2). The attempts below were made when D1p was 1000 um and the figure 1346 fF. The three attempts, each in its own record under doc/attempts/, were run on the schematic. Attempt 1 was run in scratch decks at typical. Attempts 2 and 3 were run on scratch copies of the product with signoff sim: the size given below with hbm_ps, hbm_nd, hbm_pd and hbm_ns at 2000 V at all four corners, the next smaller size at slow_1p08V_105C only, and padcap at typ_1p20V_27C and slow_1p08V_105C. (1) Least capacitance per micron: two 5 um fingers at minimum L are already the best split; ng=1 and ng=4 cost 12 to 33% more for the same drop, so 1000 um stays at 950 fF. (2) Gate-driven primaries, D1p gate on the clamp's N2 and D1n gate on its BG, 5 mm clamp: 600 um a device is the least that keeps hv under 8.0 V (7.28 V worst, ND at slow_1p08V_105C) and gives 629 fF; at 500 um PD reaches 8.22 V, because the PD path does not pass the clamp and its gate drive does not help there. (3) Strongest practical clamp, a 10 mm big NMOS with the primaries as now: 700 um a device gives hv 7.97 V worst (PS, slow_1p08V_105C) and 709 fF; at 600 um PS reaches 8.81 V. The best figure, 629 fF, is three times the limit: a device small enough for 200 fF (at most about 190 um) drops more than 8 V alone at 1.33 A in the kit's models. None of the attempts is taken into the product: each lowers the hv margin and none meets the row
    * - R6
      - The first nanoseconds: 0.09 nC lands on about 15 pF before the clamp conducts, and the input pair sees 5.35 V from gate to well.
      - major
      - A rail decoupler in the clamp block, budgeted as charge (0.2 nC with the rail at 3.6 V or less). It needs at least 56 pF, so it is 60 pF, and a 10 pF kick capacitor lifts the big gate on the zap edge.
      - hbm_ps, hbm_nd and hbm_ptp lv_max_v at every corner, 10 ps step over the first 5 ns
-     - Met: lv 2.96 V (PS), 3.13 V (ND) and 2.96 V (PTP) worst, at slow_1p08V_105C
+     - Met: lv 2.97 V (PS), 3.18 V (ND) and 2.96 V (PTP) worst, at slow_1p08V_105C with the drawn paths in
    * - R7
      - The 0.5 Ohm pad line and rail buses, placed between tester and pins, move no figure.
      - major
@@ -60,21 +60,21 @@ The plan was reviewed before any circuit was drawn, by working concrete cases th
      - major
      - Stretch rows for lv_max_v and hv_max_v at 4000 V sit beside the gate rows.
      - hbm_* at vesd = 4000, all three figures
-     - Rows in place. At 4000 V the gate reads 4.29 V and hv 11.5 V (PS, slow_1p08V_105C), and hv 10.6 V in ND and 8.17 V in PD, so the stretch rows are missed in PS, PD, ND and PTP
+     - Rows in place. At 4000 V, slow_1p08V_105C, with the drawn paths in, the gate reads 4.33 V in PS and PTP, and hv 11.66 V in PS, 11.64 V in PTP, 11.38 V in ND and 8.16 V in PD, so the stretch rows are missed in PS, PD, ND and PTP. NS meets them (hv 7.96 V)
    * - R9
      - With RF returned to GATE, RS sits inside the loop with the pad capacitance (a pole near 57 MHz), while a small RS lets several mA through D2 and lifts the gate to about 4.7 V in PS.
      - major
      - RF and CF return to SUM, the pad side of RS. RS is 1.5 kOhm of rsil and meets only the gate.
      - loop.pm_deg, hbm_ps gate_max_v
-     - Met: 53.7 deg worst, gate 3.13 V in PS
+     - Met: 54.8 deg worst, gate 3.13 V in PS
    * - C1
      - The ramp row runs slow passives only with ss transistors. With a slow timer (0.33 V of lag) and fast, hot transistors the big gate lifts to about 0.5 V, where 3 to 4 mm of NMOS passes more than 100 uA.
      - major
      - Every driver stage leans towards its idle state and a 12 kOhm bleed holds the big gate. The case is a row of its own at ff, 105 C, 1.32 V with wcs resistors and capacitors.
      - ramp.clamp_peak_ua in signoff/crossings.toml
-     - Met: 6.9 uA on the extracted clamp (9.99 uA on the schematic), an upper bound from the whole clamp current. A probe of the big device in a scratch deck read 0.36 uA, with the big gate lifted by 75 mV at most
+     - Met: 6.18 uA on the extracted clamp with its 6.7 mm device (``signoff sim signoff/crossings.toml ramp``), an upper bound from the whole clamp current. When the device was 5.6 mm, a probe of the big device in a scratch deck read 0.36 uA, with the big gate lifted by 75 mV at most
 
-The plan's remark that the -3 dB point never passes 1/(2 pi RF CF) does not hold near critical damping: at slow_1p08V_105C that frequency is 9.3 MHz, while the channel reaches 13.0 MHz. CF therefore stays at 0.70 pF.
+The plan's remark that the -3 dB point never passes 1/(2 pi RF CF) does not hold near critical damping: at slow_1p08V_105C that frequency is about 9.7 MHz with CF at 0.74 pF, while the channel reaches 12.3 MHz. CF is therefore set by peaking and phase margin (case C6), not by that bound.
 
 Layout, model and fault plan
 ----------------------------
@@ -96,7 +96,7 @@ The plan's Layout, Model and Planted faults sections got the same kind of readin
      - blocker
      - The pad network is two drawn cells under the unchanged parent: pad_primary (D1, substrate on VSS_P) at the bond pad and pad_secondary (RS and D2, substrate on VSS_T) beside the TIA.
      - LVS of both cells (``signoff/pad_primary.toml``, ``signoff/pad_secondary.toml``), every row of faiwick.toml on the extracted core
-     - Met: both cells match in LVS, and faiwick.toml meets 29 of its 30 rows on the extracted core. The open row is the pad capacitance (out of reach)
+     - Met: both cells match in LVS, and faiwick.toml meets every row on the extracted core but the pad capacitance (out of reach)
    * - L2
      - A circuit fault in a drawn cell's schematic moves nothing once that cell simulates its layout, and RS ten times too short fails no row (gate 3.99 V at worst).
      - major
@@ -108,7 +108,7 @@ The plan's Layout, Model and Planted faults sections got the same kind of readin
      - major
      - scripts/merge_units.py merges the parallel fingers (and series resistor segments) back into the schematic's units and keeps Magic's capacitors, and every drawn cell signs off on that netlist (``extracted``). The five HBM modes also run on the schematic in ``signoff/schematic.toml``.
      - tests/test_merge_units.py, the drawn cells' rows, faiwick.toml and schematic.toml side by side
-     - Met: D1p drops 4.92 V at 1.33 A at slow_1p08V_105C on the merged netlist against 4.13 V finger by finger. HBM hv is 6.91 V on both the extracted core and the schematic. One HBM run takes about 15 s on the extracted core
+     - Met: when D1p was 1000 um with no drawn path, it dropped 4.92 V at 1.33 A at slow_1p08V_105C on the merged netlist against 4.13 V finger by finger. HBM hv now reads 7.01 V (ND) on the extracted core and on the schematic, both with the drawn paths in
    * - L4
      - With only the D1n ring left out, the strips in the array still tie VSS_P, and DRC, LVS and our own script stay clean.
      - major
@@ -120,19 +120,19 @@ The plan's Layout, Model and Planted faults sections got the same kind of readin
      - minor
      - Each layout script counts every contact and via from its drawn cuts at Magic's worst values (22 Ohm a contact, 20 Ohm a via) beside the straps' squares, and a test holds each HBM loop to 0.7 Ohm.
      - layout/*.py printed paths, tests/test_path_resistance.py, and HBM PS and ND with the paths added
-     - Met: PAD to VDD_P 0.192 Ohm, VSS_P to PAD 0.191 Ohm, clamp 0.094 Ohm, so the PTP loop is 0.48 Ohm and PS 0.29 Ohm. With these in series on the schematic, hv reads 7.15 V in PS and 6.87 V in ND at slow_1p08V_105C (6.91 and 6.64 V without). Scratch copy, ``signoff sim signoff/schematic.toml``
+     - Met, and taken further by H1 and P1: the paths now stand in series in every ESD row. PAD to VDD_P 0.2025 Ohm, VSS_P to PAD 0.1987 Ohm, the clamp 0.0560 and 0.0629 Ohm, and with the frame's feed and straps the PTP loop is 0.667 Ohm at 27 C
    * - C2
      - The clamp's own row (2.5 V across the rails at 1.33 A) read 2.51 V at slow_1p08V_105C with 5 mm of big device.
      - major
-     - The big device is 5.6 mm (560 units).
+     - The big device went to 5.6 mm (560 units), and to 6.7 mm (672 units) once its drawn path was in series (case H1).
      - clamp_hold.clamp_v in signoff/clamp.toml at three corners
-     - Met: 2.37 V at slow_1p08V_105C on the extracted clamp
+     - Met: 2.38 V at slow_1p08V_105C on the extracted clamp with its drawn path in series
    * - C3
      - The first pad_primary met a 0.1 Ohm path budget with PAD and rail stripes interleaved at close spacing on six metals, and added 893 fF at PAD. The channel read 1884 fF at typical, and noise rose from 5.95 to 6.90 nA.
      - major
      - PAD and rail stripes share only Metal2 and Metal3 with a 1.5 um gap, and only the rail spines use the top metals. Each path is allowed 0.2 Ohm, which the 0.7 Ohm loop still covers.
      - padcap.cpad_ff and noise.in_rms_na on the extracted core, the path test
-     - Met as far as it goes: 358 fF of wiring, 1346 fF at typical, noise 6.34 nA worst. The pad capacitance row stays open (R5)
+     - Met as far as it goes: the channel reads 1419 fF at typical with D1p at 1100 um and the double rings, noise 6.62 nA worst. The pad capacitance row stays open (R5)
    * - C4
      - The kit's DRC deck builds its wide-metal rule (Mn.e) as a shielded separation against the wide part of the same layer, and on a scratch layout of two Metal2 lines 0.8 um wide and 10 um long at 0.22 um it reported nothing, while it did report M3.b on the same file.
      - minor
@@ -140,10 +140,10 @@ The plan's Layout, Model and Planted faults sections got the same kind of readin
      - rules.mne_margin_um and the other margins in the four cell configurations, tests/test_rule_check.py
      - Met: worst Mn.e margin 0.02 um (clamp), worst LU.b distance 10.5 um (clamp)
 
-Drawn metal and the pad frame
------------------------------
+Drawn metal, the pad frame, the rings and the Monte Carlo
+---------------------------------------------------------
 
-A review of the drawn core found that the ESD rows left out the metal between the devices, and that the pad frame was not drawn. Case C5 was met while the frame was drawn. Figures are from ``signoff sim`` at slow_1p08V_105C, with the drawn cells from their extraction.
+The drawn core was measured against the plan: its layout, extraction and discharge paths read from the GDS and the scripts, and the model's Monte Carlo run against mismatch samples of the transistors (H1 to H7). The plan was then changed and read again for faults (P1 to P5). Cases C5 and C6 were met while the frame was drawn and the rows were rerun. Figures are from ``signoff run`` of the configuration named, at slow_1p08V_105C, with the drawn cells from their extraction and every drawn path in series, unless the entry says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -156,38 +156,86 @@ A review of the drawn core found that the ESD rows left out the metal between th
      - test or run
      - result now
    * - H1
-     - Extraction is capacitance only, so d1_drop, clamp_hold and every HBM row saw no strap resistance at all.
+     - Extraction is capacitance only, so d1_drop, clamp_hold and every HBM row saw no strap resistance at all. With the paths in series D1p read 5.24 V against its 5.0 V row and the clamp, its bars counted, 2.59 V against 2.5 V.
      - major
-     - ``make layout`` writes circuits/discharge_paths.sp from the cells' path figures, one resistor a path element with its metal's temperature coefficient. The parents, the PTP deck and the cell benches put each element in series where it lies, and every deck that uses them includes the file, so a missing element stops ngspice.
-     - d1_drop and clamp_hold rows, every HBM row, tests/test_discharge_paths.py and tests/test_path_elements.py
-     - D1p 5.24 V against 5.0 V and the clamp 2.53 V against 2.5 V, both missed until D1p and the clamp grow. HBM PS 7.43 V and PTP 7.42 V on hv, met
+     - ``make layout`` writes circuits/discharge_paths.sp from the cells' path figures: one resistor a path element at 27 C with its metal's temperature coefficient. pad_network.sp carries the feed and both D1 paths, faiwick.sp the frame's straps and the clamp's two sides, the PTP deck its second pad's straps, and the cell benches their own cell's path. D1p grew to 1100 um, the clamp's big device to 6.7 mm.
+     - d1_drop in signoff/pad_primary.toml, clamp_hold in signoff/clamp.toml, every HBM row of signoff/faiwick.toml and signoff/schematic.toml, tests/test_discharge_paths.py (the committed file equals what ``make layout`` writes)
+     - Met at every corner: D1p 4.90 V and D1n 4.95 V, the clamp 2.38 V (worst corner slow_1p08V_105C). HBM at 2000 V: hv 6.94 V (PS), 7.01 V (ND), 7.00 V (PTP); gate 3.13 V; lv 3.18 V (ND)
    * - H2
      - The bond pad, its feed and the straps between pad_primary and the clamp were not drawn, and faiwick.sp joined the rails at 0 Ohm.
      - major
-     - layout/pad_frame.py draws the kit's bond pad, pad_primary turned on its side with its PAD strap fed at the middle, and the clamp, with the feed and both straps on the top metals.
-     - signoff/pad_frame.toml: DRC, LVS, extraction, the frame's HBM row and the rule rows
-     - Met: feed 0.041 Ohm, VDD strap 0.046 Ohm, VSS strap 0.053 Ohm at 27 C. The bond pad with its feed adds 202 fF of wiring at PAD (152 fF for the pad alone), now Cw_pad
+     - layout/pad_frame.py draws the kit's bond pad, pad_primary turned on its side with its PAD strap fed at its middle, and the clamp, with the feed and both straps on the top metals. circuits/pad_frame.sp is their parent.
+     - signoff/pad_frame.toml: DRC, LVS, extraction through our merge script, the frame's HBM row and the rule rows
+     - Met: SIGNOFF PASS. Feed 0.0400 Ohm, VDD strap 0.0288 Ohm, VSS strap 0.0381 Ohm at 27 C. The bond pad with its feed adds 209 fF at PAD beyond pad_primary's wiring (``make extracted``), 152 fF of it the pad alone (a scratch extraction of the pad by itself); faiwick.sp carries it as Cw_pad (202 fF), outside the locked pad capacitance
+   * - H3
+     - One guard ring on the devices tied to the pad, with open diffusion corners, and LU.a not measured.
+     - major
+     - D1n and D2n in a p+ ring on their substrate net inside an n-well ring on their cell's VDD net; D1p and D2p with an n+ ring in their well and a p+ ring on the substrate net outside it; ring diffusion closed at the corners with plain Activ. scripts/rule_check.py measures LU.a.
+     - the kit's DRC and LVS in the pad cells' and the frame's configurations, the LU.a and LU.b rows, tests/test_rule_check.py (known answer, a violation found, garbled input fails)
+     - Met: DRC and LVS clean, worst LU.a distance 18.1 um (D1p, in pad_primary and the frame) against 20 um, worst LU.b distance 10.5 um (clamp). The rings add 8 fF of PAD wiring to pad_primary
+   * - H4
+     - The model's Monte Carlo drew process spread on top of a corner: bandwidth sigma 6.2 times that of the transistors at slow_1p08V_m40C.
+     - major
+     - The model bench runs 40 seeded mismatch samples of its block runs (the OTA's open loop with its bias fitted sample by sample, RF and CF on their mismatch sections, the offset), fits their mean and covariance, and draws 200 samples from it, with no process spread on top.
+     - ``make monte-carlo`` at slow_1p08V_m40C and ss_1p08V_m40C_bcs (doc/monte_carlo.csv), model_yield in signoff/faiwick.toml, and at ss_1p08V_m40C_bcs in signoff/crossings.toml; tests/test_model.py (a draw gives back its covariance), tests/test_monte_carlo.py
+     - Met. Model beside 40 transistor samples, ``make monte-carlo``: bandwidth 12.08 +- 0.050 MHz against 12.25 +- 0.052 MHz at slow_1p08V_m40C (sigma ratio 0.97), 17.80 +- 0.123 against 18.11 +- 0.137 MHz at ss_1p08V_m40C_bcs; peaking 0.48 +- 0.089 dB (max 0.77) against 0.44 +- 0.096 dB (max 0.72) there; offset 0.51 +- 0.76 against 0.56 +- 0.69 mV. 200 of 200 model samples pass at every corner and at both Monte Carlo corners
+   * - H5
+     - No current-density budget for the discharge path; a D1 unit's 0.29 um Metal1 drain finger carried 46 mA/um.
+     - minor
+     - scripts/current_density.py: a quarter of the adiabatic melting density from 105 C over the HBM pulse, resistivity from the kit's maximum sheet resistance and thickness. Each layout script writes its worst figure per metal and cut (CELL.current). The drain finger is 0.58 um wide over the part nearest the drain band, where it carries more than 71% of the unit's current.
+     - tests/test_current_density.py, test_drawn_current_within_budget over the four cells and the frame
+     - Met: worst Metal1 32.8 mA/um (D1n drain finger) against 39.8, Metal2 and Metal3 38.0 against 48.8, TopMetal2 78.5 against 314 (clamp's VSS bar), Cont 0.95 mA a cut against 2.43, Via1 1.05 against 3.42, TopVia2 3.69 against 76.7 (frame's feed landing), all at 1.33 A
+   * - H6
+     - The merged netlists switch on the kit's pre_layout allowance where Magic writes 0.
+     - minor
+     - One setting, pre_layout=1, kept in scripts/merge_units.py with its reason (the gate's fringe and overlap capacitance, which Magic does not extract); ``make extracted PRE_LAYOUT=0`` gives the other for comparison.
+     - padcap at typ_1p20V_27C each way, tests/test_merge_units.py
+     - Done: 1419 fF at typical with pre_layout=1 (the product), 1175 fF with 0, each from one padcap run on its own merged netlist
+   * - H7
+     - The datasheet gave no supply ramp, and an RC clamp with a 2 us timer fires on a fast one.
+     - minor
+     - benches/powerup.sp bisects the ramp time from 0 to 1.32 V (nine runs between 10 ns and 10 us, off when the big device carries less than 100 uA), then runs a ramp ten times faster from a 0.5 Ohm source. The datasheet's operating conditions give the result.
+     - ``signoff sim signoff/faiwick.toml powerup --schematic`` at typ_1p20V_27C and at fast_1p32V_105C_wcs in signoff/crossings.toml, outside CI's rows
+     - Run on the schematic: the clamp stays off for ramps of 4.16 us or longer at typical and 9.47 us or longer at ff, 105 C, wcs. Ten times faster, it draws 307 mA at peak for 1.34 us (0.37 uC) at typical, and 331 mA for 1.59 us (0.39 uC) at ff, with VDD held near 1.16 V meanwhile
    * - P1
      - The metal budget did not add up once the frame's metal was counted.
      - blocker
-     - The HBM rows and the frame's row are the gates, and the PTP loop is summed from the generated file.
-     - test_drawn_discharge_loop in tests/test_path_resistance.py
-     - Met: the PTP loop is 0.66 Ohm at 27 C against 0.7 Ohm
+     - The specification's HBM rows and the frame's HBM row are the gates, the cell rows hold their share with their own metal in series, D1p and the clamp grew, and the PTP loop is summed from the generated file.
+     - test_drawn_discharge_loop in tests/test_path_resistance.py; the rows of H1
+     - Met: the PTP loop is 0.667 Ohm at 27 C against 0.7 Ohm. The clamp's bars are counted once (failure note "Clamp bars counted twice in the loop")
    * - P2
      - A forced-current frame row of 7.5 V could not pass, since the D1 and clamp rows already use all of it.
      - major
-     - The frame's row is HBM PS at 2000 V on the frame alone, hv at most 8.0 V. The frame is one flat netlist, so the row's script gives each child its own side of the drawn paths before it runs the deck.
-     - hbm_frame.hv_max_v in signoff/pad_frame.toml, tests/test_frame_hbm.py
-     - Met: 7.44 V at slow_1p08V_105C
+     - The frame's row is HBM PS at 2000 V on the frame alone, hv at most 8.0 V. The frame is one flat netlist, so scripts/frame_hbm.py gives each child its own side of the drawn paths before it runs the deck.
+     - hbm_frame in signoff/pad_frame.toml, tests/test_frame_hbm.py
+     - Met: 6.97 V at slow_1p08V_105C (5.62 to 6.97 V over the three corners)
    * - P3
      - The PTP deck builds its second pad without faiwick.sp, so elements only there would never reach it.
      - major
      - The feed and both D1 paths are in pad_network.sp, and the PTP deck carries the second pad's straps.
      - tests/test_path_elements.py, on each HBM deck's expanded netlist
-     - Met: every element stands on both pads
+     - Met: every element stands on every pad of each deck
+   * - P4
+     - A one-metal PAD strap fault would move nothing once the D1 row has margin.
+     - major
+     - The planted fault leaves pad_primary's rail spines on Metal2 alone (tests/faults/pad_primary_spine_metal2.patch, built by ``make layout``), which raises D1p's path by about 0.07 Ohm.
+     - [[fault]] spine_metal2_d1_row in signoff/pad_primary.toml
+     - Caught: with the patch the D1 row reads 5.02 V at slow_1p08V_105C against 5.0 V; without it 4.90 V. The fault clears the row by only 0.02 V
+   * - P5
+     - The current-density budget was too generous on Metal1, from a resistivity below the kit's.
+     - major
+     - Resistivity from the kit's maximum sheet resistance times thickness, averaged from 105 C to melting with the kit's temperature coefficient; current per shared drain finger.
+     - tests/test_current_density.py (budgets by known answer)
+     - Met: the Metal1 budget is 39.8 mA/um, and the widened drain finger reads 32.8 mA/um
    * - C5
      - TopMetal2 wider than 30 um needs slits, and no slit may lie on a capacitor. The clamp's bars are surrounded by its capacitors, so solid plates across them failed the kit's DRC (Slt.c, Slt.e1).
      - major
      - The straps cross the capacitors as strips of 29 um with no slits. VSS also crosses through the gap between two capacitor rows on three metals, and the plates away from the capacitors carry slits. The script checks Slt.c itself before it writes the GDS.
      - the kit's DRC in signoff/pad_frame.toml
      - Met
+   * - C6
+     - With the bond pad's load (Cw_pad, 202 fF) and the grown D1p at SUM, 2 of 40 transistor mismatch samples at ss_1p08V_m40C_bcs peaked 1.044 dB with CF at 0.70 pF.
+     - major
+     - CF went to 0.74 pF (cap_cmim 22.2 um square). It costs bandwidth at the slow corners, which still has 2.3 MHz of room.
+     - the ac peaking row with 30 mismatch samples at ss_1p08V_m40C_bcs in signoff/crossings.toml; ``make monte-carlo``
+     - Met: the 30 samples of the crossing row peak at 0.717 dB at most (``signoff sim signoff/crossings.toml ac``), and the 40 of ``make monte-carlo`` at 0.72 dB; bandwidth 12.27 MHz worst over the four corners

@@ -30,7 +30,7 @@ RF and CF return to SUM, the pad side of RS, so RS meets only the input-pair gat
 | pad_primary | PAD VDD_P VSS_P | D1n (1000 um) and D1p (1100 um) at the bond pad, in double rings | yes |
 | pad_secondary | SUM GATE VDD_T VSS_T | RS (rsil, 1.5 kOhm), D2n and D2p (60 um each) in double rings, beside the TIA | yes |
 | clamp | VDD VSS | 2 us rppd and cap_cmim timer, three sg13_hv inverters, 6.7 mm sg13_hv NMOS, 60 pF decoupler, 10 pF kick capacitor | yes |
-| tia | SUM GATE VREF OUT PB VDD VSS | OTA, RF 19.9 kOhm (rppd), CF 0.70 pF (cap_cmim), 100 kOhm and 10 pF filter on VREF | no |
+| tia | SUM GATE VREF OUT PB VDD VSS | OTA, RF 19.9 kOhm (rppd), CF 0.74 pF (cap_cmim), 100 kOhm and 10 pF filter on VREF | no |
 | ota | INP INN OUT PB VDD VSS | two-stage Miller OTA, PMOS input pair, 0.65 mA at typical | no |
 | ota_input_pair | INP INN TAIL DP DN WELL | matched sg13_lv PMOS pair, 120 um each | yes |
 | bias | PB VDD VSS | constant-gm beta multiplier on rppd with start-up, 10 uA per PB unit at typical | no |
@@ -110,38 +110,44 @@ scripts/rule_check.py measures three of the kit's rules on the drawn cells: LU.a
 
 ## Results
 
-The extracted core has the four drawn cells from their merged extraction and the bias from its schematic. Its figures are from `signoff run signoff/faiwick.toml`. The schematic figures are from `signoff sim signoff/faiwick.toml BENCH --schematic` at every corner and, for HBM, from `signoff run signoff/schematic.toml`. Each is the worst case over the four corners (typ_1p20V_27C, slow_1p08V_105C, slow_1p08V_m40C, fast_1p32V_m40C) unless the row is judged at fewer. The model rows come from the model bench in the same run.
+The extracted core has the four drawn cells from their merged extraction and the bias from its schematic. Each figure is the worst case over the four corners (typ_1p20V_27C, slow_1p08V_105C, slow_1p08V_m40C, fast_1p32V_m40C) unless the row is judged at fewer. The model rows come from the model bench on the extracted core.
 
 | row | limit | schematic | extracted core | worst corner | status |
 |---|---|---|---|---|---|
 | channel_typical (whole channel from power-up) | 17.6 to 22.4 kOhm | 19.87 kOhm | 19.87 kOhm | typ_1p20V_27C | met |
 | channel, every corner | 17.6 to 22.4 kOhm | 17.73 to 22.17 kOhm | 17.73 to 22.17 kOhm | fast_1p32V_m40C, slow_1p08V_105C | met |
 | transimpedance at 100 kHz | 17.6 to 22.4 kOhm | 17.73 kOhm | 17.73 kOhm | fast_1p32V_m40C | met |
-| bandwidth | at least 10 MHz | 13.01 MHz | 12.98 MHz | slow_1p08V_m40C | met |
-| peaking | at most 1 dB | 0.074 dB | 0.24 dB | fast_1p32V_m40C | met |
-| phase margin | at least 45 deg | 55.8 deg | 53.7 deg | slow_1p08V_105C | met |
-| input noise, 1 kHz to 10 MHz (.noise estimate) | at most 8 nA rms | 5.95 nA | 6.34 nA | slow_1p08V_105C | met |
+| bandwidth | at least 10 MHz | 12.26 MHz | 12.27 MHz | slow_1p08V_m40C | met |
+| peaking | at most 1 dB | 0.009 dB | 0.136 dB | fast_1p32V_m40C | met |
+| phase margin, 0 and 20 uA | at least 45 deg | 56.95 deg | 54.8 deg | slow_1p08V_105C | met |
+| input noise, 1 kHz to 10 MHz (.noise estimate) | at most 8 nA rms | 6.19 nA | 6.62 nA | slow_1p08V_105C | met |
 | supply current | at most 2.5 mA | 0.673 mA | 0.673 mA | typ_1p20V_27C | met |
 | output offset, 30 mismatch samples | within 30 mV | -1.70 mV | -1.90 mV | typ_1p20V_27C | met |
-| pad capacitance | at most 200 fF | 975 fF | 1371 fF | slow_1p08V_105C | out of reach, pending |
-| pad capacitance, stretch | at most 120 fF | 975 fF | 1371 fF | slow_1p08V_105C | missed (stretch) |
-| protection leakage at 1.32 V, 105 C | at most 2 uA | 0.26 uA | 0.26 uA | fast_1p32V_m40C at 105 C | met |
-| clamp current on a 10 us ramp to 1.32 V | at most 100 uA | 4.3 uA | 4.9 uA | slow_1p08V_m40C | met |
-| clamp ramp at ff, 105 C, wcs passives (signoff/crossings.toml) | at most 100 uA | 10.0 uA | 6.9 uA | fast_1p32V_105C_wcs | met |
+| pad capacitance, bond pad not counted | at most 200 fF | 1008 fF | 1446 fF (1419 fF typical) | slow_1p08V_105C | out of reach, pending |
+| pad capacitance, stretch | at most 120 fF | 1008 fF | 1446 fF | slow_1p08V_105C | missed (stretch) |
+| protection leakage at 1.32 V, 105 C | at most 2 uA | 0.29 uA | 0.29 uA | fast_1p32V_m40C at 105 C | met |
+| clamp current on a 10 us ramp to 1.32 V | at most 100 uA | 4.5 uA | 5.2 uA | slow_1p08V_m40C | met |
+| clamp ramp at ff, 105 C, wcs passives (signoff/crossings.toml) | at most 100 uA | not rerun | 6.2 uA | fast_1p32V_105C_wcs | met |
+| peaking of 30 mismatch samples at ss, 1.08 V, -40 C, bcs (signoff/crossings.toml) | at most 1 dB | | 0.717 dB | ss_1p08V_m40C_bcs | met |
 | bias start-up, 1 and 100 us ramps | 0.95 to 1.05 | 1.00 | 1.00 | every corner | met |
 | HBM 2000 V, gate after 10 ns (PS, NS, PD, ND, PTP) | below 4.0 V | 3.13 V (PS) | 3.13 V (PS) | slow_1p08V_105C | met |
-| HBM 2000 V, any sg13_lv device | below 5.0 V | 3.03 V (ND) | 3.13 V (ND) | slow_1p08V_105C | met |
-| HBM 2000 V, any sg13_hv device | below 8.0 V | 6.91 V (PS) | 6.91 V (PS) | slow_1p08V_105C | met |
-| HBM 4000 V, gate (stretch) | below 4.0 V | not run | 4.29 V (PS, PTP) | slow_1p08V_105C | missed in PS and PTP (stretch) |
-| HBM 4000 V, sg13_hv (stretch) | below 8.0 V | not run | 11.5 V (PS) | slow_1p08V_105C | missed in PS, PD, ND and PTP (stretch) |
-| model bandwidth against the ac deck | at most 10 % | | 1.79 % (model 15.61, ac 15.89 MHz) | typ_1p20V_27C | met |
-| model Monte Carlo, 200 samples | at least 196 of 200 | | 200 of 200 at every corner | every corner | met |
+| HBM 2000 V, any sg13_lv device | below 5.0 V | 3.09 V (ND) | 3.19 V (ND) | slow_1p08V_105C | met |
+| HBM 2000 V, any sg13_hv device | below 8.0 V | 7.01 V (ND) | 7.01 V (ND) | slow_1p08V_105C | met |
+| HBM 2000 V PS on the pad frame alone, hv (signoff/pad_frame.toml) | below 8.0 V | | 6.97 V | slow_1p08V_105C | met |
+| HBM 4000 V, gate (stretch) | below 4.0 V | not run | 4.33 V (PS, PTP) | slow_1p08V_105C | missed in PS and PTP (stretch) |
+| HBM 4000 V, sg13_hv (stretch) | below 8.0 V | not run | 11.66 V (PS) | slow_1p08V_105C | missed in PS, PD, ND and PTP (stretch) |
+| model bandwidth against the ac deck | at most 10 % | | 1.70 % (model 14.77, ac 15.02 MHz) | typ_1p20V_27C | met |
+| model Monte Carlo, 200 mismatch draws | at least 196 of 200 | | 200 of 200 at every corner and at ss_1p08V_m40C_bcs | every corner | met |
+
+Every ESD row above runs with the drawn discharge paths in series (see Drawn resistance). The extracted figures are from `signoff sim` of each bench over the four corners on the extracted core; CI's `signoff run` judges the same benches. The HBM figures on the schematic are from `signoff sim signoff/schematic.toml`, the others from `signoff sim signoff/faiwick.toml BENCH --schematic`. CF is 0.74 pF, raised from 0.70 pF when 2 of 40 mismatch samples peaked 1.04 dB at ss, 1.08 V, -40 C, bcs (doc/failures.md).
+
+The pad capacitance depends on the kit's pre_layout flag in the merged netlists: 1419 fF at typical with pre_layout=1, as signed off, and 1175 fF with 0 (`make extracted PRE_LAYOUT=0`, one padcap run each). The bond pad's own 152 fF (209 fF with its feed) is not in either.
 
 signoff labels a run "schematic" whenever a block in it is schematic, so the channel's runs read so because of the bias, while the four drawn cells come from their extraction.
 
-The open items, with their reasons, are in signoff/pending, which CI prints. The pad capacitance is the known conflict of this design. In the kit's models only the channel of an hv MOS can carry the zap, and about 1 mm of it per device is needed to keep every hv device under 8.0 V at 2000 V, which adds 950 fF of D1 alone. Three attempts to lower it are recorded in doc/attempts/: gate-driven primaries reach 629 fF with 600 um a device, a 10 mm clamp 709 fF with 700 um, both on the schematic; neither meets 200 fF, and neither is in the product.
+The open items, with their reasons, are in signoff/pending, which CI prints. The pad capacitance is the known conflict of this design. In the kit's models only the channel of an hv MOS can carry the zap, and about 1 mm of it per device is needed to keep every hv device under 8.0 V at 2000 V, which adds about 950 fF of D1 alone on the schematic. Three attempts to lower it are recorded in doc/attempts/: gate-driven primaries reach 629 fF with 600 um a device, a 10 mm clamp 709 fF with 700 um, both on the schematic; neither meets 200 fF, and neither is in the product.
 
-Each block's shortest bench was also run at the crossings of the ranges that the corners do not reach (ss and ff at 1.08 V with bcs and wcs passives, ss at 105 C and 1.32 V with bcs), on the extracted core, by `make crossings`. doc/crossings.md holds the result: every row is met there except the pad capacitance, and the lowest phase margin is 49.4 deg (ff, 1.08 V, 105 C, bcs).
+Each block's shortest bench was also run at the crossings of the ranges that the corners do not reach (ss and ff at 1.08 V with bcs and wcs passives, ss at 105 C and 1.32 V with bcs), on the extracted core, by `make crossings`. doc/crossings.md holds the result: every row is met there except the pad capacitance, and the lowest phase margin is 50.66 deg (ff, 1.08 V, 105 C, bcs). signoff/crossings.toml, which CI runs, gates three of them: the clamp on a 10 us ramp at ff, 105 C, 1.32 V with wcs passives, and at ss, 1.08 V, -40 C with bcs passives the peaking of 30 mismatch samples and the model's Monte Carlo.
 
 ![Transimpedance at the corners](doc/transimpedance.png) ![HBM PS at 2000 V](doc/hbm_ps_typ.png)
 
@@ -160,6 +166,6 @@ Run the tests (the drawn cells built and extracted, pytest, then `signoff run` o
 
     make test
 
-While working, one bench at one corner: `signoff sim signoff/faiwick.toml BENCH --corner typ_1p20V_27C`. `make crossings` reruns the crossings into doc/crossings.md, `make monte-carlo` runs the model's 200 samples at the bandwidth row's worst corner into doc/monte_carlo.csv and doc/monte_carlo.png, and `make plots` remakes the datasheet's plots, all outside CI.
+While working, one bench at one corner: `signoff sim signoff/faiwick.toml BENCH --corner typ_1p20V_27C`. Outside CI: `make crossings` reruns the crossings into doc/crossings.md; `make monte-carlo` runs the model's 200 draws beside 40 mismatch samples of the ac and dc decks at slow_1p08V_m40C and at ss, 1.08 V, -40 C, bcs, into doc/monte_carlo.csv and doc/monte_carlo.png; `make plots` remakes the datasheet's plots; `make extracted PRE_LAYOUT=0` merges the drawn cells with the kit's pre_layout flag off, for comparison only; and `signoff sim signoff/faiwick.toml powerup --schematic --corner typ_1p20V_27C` (or `signoff sim signoff/crossings.toml powerup --schematic --corner fast_1p32V_105C_wcs`) finds the fastest supply ramp that leaves the clamp off and what a ten times faster one draws.
 
 Further documents: doc/datasheet.md (the channel's datasheet), doc/design_review.rst (faults found in the plan and the runs that cover them), doc/failures.md (design failures met on the way), doc/crossings.md and doc/attempts/ (the pad capacitance attempts).

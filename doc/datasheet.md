@@ -1,8 +1,8 @@
 # Faiwick datasheet
 
-Faiwick turns the current of a photodiode on a microcontroller's optical pin into a voltage for the on-chip ADC. A shunt-feedback TIA holds the pad at VREF (0.35 V) and gives 20 kOhm over more than 10 MHz, so 0 to 20 uA of photocurrent reads 0.35 to 0.75 V at OUT. The pin carries its own HBM protection: sg13_hv drain-junction diodes from the pad to both rails, an rsil resistor and a small secondary pair in front of the input gate, and an RC-triggered rail clamp. It is built on IHP SG13G2 at transistor level, with the pad network, the clamp and the OTA input pair drawn and extracted.
+Faiwick turns the current of a photodiode on a microcontroller's optical pin into a voltage for the on-chip ADC. A shunt-feedback TIA holds the pad at VREF (0.35 V) and gives 20 kOhm over more than 10 MHz, so 0 to 20 uA of photocurrent reads 0.35 to 0.75 V at OUT. The pin carries its own HBM protection: sg13_hv drain-junction diodes from the pad to both rails, an rsil resistor and a small secondary pair in front of the input gate, and an RC-triggered rail clamp. It is built on IHP SG13G2 at transistor level, with the pad network, the clamp and the OTA input pair drawn and extracted, and the pad structure (bond pad, pad_primary, clamp and the straps between them) drawn as one frame. Every ESD figure carries the drawn resistance of the discharge paths, from the bond pad's feed to the clamp.
 
-Unless a row says otherwise, figures are the worst over the four corners of the sign-off (typ_1p20V_27C, slow_1p08V_105C, slow_1p08V_m40C, fast_1p32V_m40C), from `signoff run signoff/faiwick.toml` on the extracted core. The extracted core has the four drawn cells from their extraction (Magic's capacitors, fingers merged back into the schematic's units) and the bias and TIA from their schematics. Schematic figures come from `signoff run signoff/schematic.toml`, model figures from the model bench in the same run, and overload figures from `signoff sim signoff/faiwick.toml overload`, which no CI row gates.
+Unless a row says otherwise, figures are the worst over the four corners of the sign-off (typ_1p20V_27C, slow_1p08V_105C, slow_1p08V_m40C, fast_1p32V_m40C), from `signoff sim signoff/faiwick.toml BENCH` over those corners on the extracted core, the benches and corners that `signoff run signoff/faiwick.toml` judges in CI. The extracted core has the four drawn cells from their extraction (Magic's capacitors, fingers merged back into the schematic's units) with their drawn paths in series, and the bias and TIA from their schematics. Schematic figures come from `signoff sim signoff/schematic.toml` (HBM) and `signoff sim signoff/faiwick.toml BENCH --schematic`, model figures from the model bench, and overload figures from `signoff sim signoff/faiwick.toml overload`, which no CI row gates.
 
 ## Use
 
@@ -41,6 +41,7 @@ The photodiode's cathode goes to the bond pad and its anode to VSS, so photocurr
 | photocurrent, overload | | 100 | uA | five times full scale, see Overload |
 | photodiode capacitance | | 2 | pF | the value in every bench |
 | HBM on PAD, PS, NS, PD, ND and PTP | | 2000 | V | simulated on the kit's models, see ESD |
+| supply ramp time, 0 to 1.32 V | 10 | | us | the specification's ramp; the clamp stays off down to 4.2 us at typical and 9.5 us at ff, 105 C, wcs passives (see Power-up) |
 
 No absolute maximum ratings beyond these were simulated. The lv devices of the TIA and bias are the kit's 1.2 V devices, so VDD must not exceed the kit's rating for sg13_lv.
 
@@ -52,51 +53,66 @@ The signal figures are at 10 uA of photocurrent. Min and max are over the four c
 |---|---|---|---|---|---|
 | transimpedance at 100 kHz | 17.73 | 19.87 | 22.18 | kOhm | extracted core, ac |
 | whole channel from power-up, 0 to 20 uA | 17.73 | 19.87 | 22.17 | kOhm | extracted core, channel |
-| -3 dB bandwidth | 12.98 | 15.89 | 19.61 | MHz | extracted core, ac |
-| peaking | 0.12 | 0.16 | 0.24 | dB | extracted core, ac |
-| loop phase margin | 53.7 | 54.8 | 56.8 | deg | extracted core, loop |
-| input noise, 1 kHz to 10 MHz | 4.50 | 5.31 | 6.34 | nA rms | extracted core, noise (.noise) |
+| -3 dB bandwidth | 12.27 | 15.02 | 18.57 | MHz | extracted core, ac |
+| peaking | 0.043 | 0.072 | 0.136 | dB | extracted core, ac |
+| loop phase margin, 0 and 20 uA | 54.8 | 55.5 | 57.9 | deg | extracted core, loop |
+| input noise, 1 kHz to 10 MHz | 4.65 | 5.51 | 6.62 | nA rms | extracted core, noise (.noise) |
 | supply current | | 0.673 | | mA | extracted core, supply (typical only) |
 | output offset at 0 uA, 30 mismatch samples | -1.90 | | 0.98 | mV | extracted core, dc (typical only) |
-| pad capacitance at 0.35 V | 1329 | 1346 | 1371 | fF | extracted core, padcap |
-| protection leakage at 1.32 V, 105 C | 0.019 | 0.067 | 0.26 | uA | extracted core, leakage |
-| clamp current on a 10 us ramp to 1.32 V | 1.9 | 2.7 | 4.9 | uA | extracted core, ramp |
+| pad capacitance at 0.35 V | 1401 | 1419 | 1446 | fF | extracted core, padcap; the bond pad not counted |
+| protection leakage at 1.32 V, 105 C | 0.021 | 0.075 | 0.29 | uA | extracted core, leakage |
+| clamp current on a 10 us ramp to 1.32 V | 1.96 | 2.86 | 5.18 | uA | extracted core, ramp |
 | bias start-up ratio, 1 and 100 us ramps | 1.00 | 1.00 | 1.00 | | schematic, startup |
 | loop gain at DC, A0 | 599 | 752 | 920 | | model fit |
 | gain error 1/(1 + A0) | 0.11 | 0.13 | 0.17 | % | model |
-| OTA unity-gain frequency, on its load | 70.0 | 91.0 | 118 | MHz | model fit |
-| OTA offset, 40 mismatch samples | 0.78 | 0.79 | 0.80 | mV sigma | model bench, offset runs |
+| OTA unity-gain frequency, on its load | 69.8 | 90.8 | 117.7 | MHz | model fit |
+| OTA offset, 40 mismatch samples | 0.686 | 0.692 | 0.698 | mV sigma | model bench, mismatch samples |
 
 ![Transimpedance at the four corners](transimpedance.png)
 
 ![Input noise density at the four corners](noise.png)
 
-The model curves (dashed) lie under the extracted ones at this scale; the model's bandwidth is 1.5 to 1.8% low at every corner (see Model).
+The model curves (dashed) lie under the extracted ones at this scale; the model's bandwidth is 1.4 to 1.7% low at every corner (see Model). CF is 0.74 pF: with 0.70 pF, 2 of 40 mismatch samples peaked 1.04 dB at ss, 1.08 V, -40 C with bcs passives.
 
 ## Pad capacitance
 
-The protection adds 1346 fF at the pad at typical (1329 to 1371 fF over the corners, extracted core; 950 fF on the schematic, the rest drawn straps). The specification allows 200 fF, and that row stays open. In the kit's models only the channel of an sg13_hv MOS carries the zap, and about 1 mm of it a device is needed to hold every hv device under 8.0 V at 2000 V. Three attempts to lower it are recorded in doc/attempts/. The best, gate-driven primaries of 600 um a device, reached 629 fF on the schematic (attempt 2), and none came near 200 fF. None of them is in the product.
+The protection adds 1419 fF at the pad at typical (1401 to 1446 fF over the corners, extracted core; 963 to 1008 fF on the schematic, the rest the drawn straps and rings). The specification allows 200 fF, and that row stays open. In the kit's models only the channel of an sg13_hv MOS carries the zap, and about 1 mm of it a device is needed to hold every hv device under 8.0 V at 2000 V; D1p is 1100 um so that it still meets its own 5.0 V row with its drawn path in series. Three attempts to lower it are recorded in doc/attempts/. The best, gate-driven primaries of 600 um a device, reached 629 fF on the schematic (attempt 2), and none came near 200 fF. None of them is in the product.
+
+The figure counts what the protection adds, as the specification's row does. The bond pad itself adds 152 fF more, and with its feed to pad_primary 209 fF (extraction of the pad frame); the channel's runs carry it as the bond pad's wire load, 202 fF, so the TIA is stable and fast with it. The merged netlists run the kit's MOS models with pre_layout=1, which adds the gates' fringe and overlap capacitance that Magic does not extract. With pre_layout=0 the same padcap run reads 1175 fF at typical (`make extracted PRE_LAYOUT=0`, one run); the product's figure is the larger one.
 
 ## ESD
 
-HBM on PAD with the specification's tester (100 pF, 1.5 kOhm, 1 pF, 10 pF and 5 uH, 0.15 ns switch), 0.5 Ohm on the pad line and each rail bus, unpowered channel. The gate figure is the input-pair gate from local ground after the first 10 ns. The lv and hv figures are the largest voltage across two terminals of any sg13_lv or sg13_hv device over the whole run. Worst over the four corners, every worst at slow_1p08V_105C or slow_1p08V_m40C.
+HBM on PAD with the specification's tester (100 pF, 1.5 kOhm, 1 pF, 10 pF and 5 uH, 0.15 ns switch), 0.5 Ohm on the pad line and each rail bus, unpowered channel. Every drawn path element stands in series where it lies: the bond pad's feed, both D1 paths, the straps between pad_primary and the clamp and the clamp's own two sides, for each pad in PTP (0.667 Ohm for the whole PTP loop at 27 C, each element with its metal's temperature coefficient). The gate figure is the input-pair gate from local ground after the first 10 ns. The lv and hv figures are the largest voltage across two terminals of any sg13_lv or sg13_hv device over the whole run. Worst over the four corners, every worst at slow_1p08V_105C or slow_1p08V_m40C. Extracted figures are from `signoff sim signoff/faiwick.toml hbm_MODE`, the schematic's from `signoff sim signoff/schematic.toml`.
 
-| mode | gate, 2000 V, schematic | gate, 2000 V, extracted | lv, 2000 V, extracted | hv, 2000 V, extracted | gate, 4000 V | lv, 4000 V | hv, 4000 V |
-|---|---|---|---|---|---|---|---|
-| PS | 3.13 | 3.13 | 2.96 | 6.91 | 4.29 | 4.08 | 11.5 |
-| NS | 0.93 | 0.93 | 0.94 | 4.35 | 1.06 | 0.96 | 7.28 |
-| PD | 0.92 | 0.91 | 0.72 | 4.63 | 0.99 | 0.83 | 8.17 |
-| ND | 0.93 | 0.93 | 3.13 | 6.64 | 1.05 | 3.97 | 10.6 |
-| PTP | 3.12 | 3.12 | 2.96 | 6.90 | 4.29 | 4.08 | 11.5 |
-| limit | 4.0 | 4.0 | 5.0 | 8.0 | 4.0 (stretch) | 5.0 | 8.0 |
+| mode | gate, 2000 V, schematic | gate, 2000 V, extracted | lv, 2000 V, extracted | hv, 2000 V, extracted | hv, 2000 V, schematic | gate, 4000 V | lv, 4000 V | hv, 4000 V |
+|---|---|---|---|---|---|---|---|---|
+| PS | 3.13 | 3.13 | 2.97 | 6.94 | 6.94 | 4.33 | 4.12 | 11.66 |
+| NS | 0.94 | 0.94 | 0.95 | 4.69 | 4.70 | 1.08 | 0.96 | 7.96 |
+| PD | 0.90 | 0.90 | 0.73 | 4.56 | 4.57 | 0.98 | 0.85 | 8.15 |
+| ND | 0.94 | 0.94 | 3.19 | 7.01 | 7.01 | 1.07 | 4.02 | 11.38 |
+| PTP | 3.13 | 3.13 | 2.96 | 7.00 | 7.00 | 4.33 | 4.12 | 11.64 |
+| limit | 4.0 | 4.0 | 5.0 | 8.0 | 8.0 | 4.0 (stretch) | 5.0 | 8.0 |
 
-All voltages are in V. The 4000 V columns are on the extracted core and are stretch goals. At 4000 V the gate reaches 4.29 V in PS and PTP and the hv devices pass 8.0 V in PS, PD, ND and PTP, so the channel is rated for 2000 V only. The kit's models have no snapback or second breakdown, so these runs show conduction paths and voltages, not failure currents.
+All voltages are in V. The 4000 V columns are on the extracted core and are stretch goals. At 4000 V the gate reaches 4.33 V in PS and PTP and the hv devices pass 8.0 V in PS, PD, ND and PTP, so the channel is rated for 2000 V only. The kit's models have no snapback or second breakdown, so these runs show conduction paths and voltages, not failure currents.
+
+The cells' own rows, at 1.33 A with their drawn paths in series (`signoff run` of each cell's configuration, worst of three corners, all at slow_1p08V_105C): D1p 4.90 V and D1n 4.95 V against 5.0 V, the clamp 2.38 V across the rails against 2.5 V. The pad frame alone, HBM PS at 2000 V on its own extraction with every path in, reads 6.97 V on hv against 8.0 V (`signoff run signoff/pad_frame.toml`).
 
 ![HBM PS at 2000 V, typical](hbm_ps_typ.png)
 
 ![Clamp on a 10 us supply ramp](clamp_ramp.png)
 
-On a 10 us supply ramp the clamp draws about 11 uA, almost all of it the displacement current of its timer and decoupler. The clamp_ramp row takes that displacement current off and reads 2.7 uA at typical (4.9 uA at most over the corners, against 100 uA). The short peak near 5 us, with VDD near 0.66 V, is counted in it.
+On a 10 us supply ramp the clamp draws about 11 uA, almost all of it the displacement current of its timer and decoupler. The clamp_ramp row takes that displacement current off and reads 2.86 uA at typical (5.18 uA at most over the corners, against 100 uA), and 6.18 uA at ff, 105 C, 1.32 V with wcs passives (signoff/crossings.toml). The short peak near 5 us, with VDD near 0.66 V, is counted in it.
+
+## Power-up
+
+benches/powerup.sp ramps VDD from 0 to 1.32 V and bisects the ramp time (nine runs between 10 ns and 10 us) for the fastest ramp on which the clamp's big device carries less than 100 uA, then runs a ramp ten times faster from a 0.5 Ohm source. Run on the schematic (`signoff sim ... powerup --schematic`), outside CI.
+
+| corner | fastest ramp that leaves the clamp off | ten times faster: peak current | time above 1 mA | charge | lowest VDD after the ramp |
+|---|---|---|---|---|---|
+| typ_1p20V_27C | 4.16 us | 307 mA | 1.34 us | 0.37 uC | 1.167 V |
+| ff, 1.32 V, 105 C, wcs passives | 9.47 us | 331 mA | 1.59 us | 0.39 uC | 1.154 V |
+
+The specification's 10 us ramp clears both. A supply that rises faster than about 10 us fires the clamp, which then draws about a third of an ampere for about 1.5 us, until its timer runs out, and pulls VDD down to about 1.16 V through the source's 0.5 Ohm; the supply must allow that, or ramp no faster than 10 us.
 
 ## Overload
 
@@ -104,33 +120,44 @@ Five times full scale (100 uA for 5 us, from 10 uA, 2 ns edges), `signoff sim si
 
 | corner | OUT during overload | PAD minimum | recovery |
 |---|---|---|---|
-| typ_1p20V_27C | 1.199 V | -0.383 V | 739 ns |
+| typ_1p20V_27C | 1.198 V | -0.383 V | 737 ns |
 | slow_1p08V_105C | 1.076 V | -0.367 V | 613 ns |
-| slow_1p08V_m40C | 1.087 V | -0.501 V | 877 ns |
-| fast_1p32V_m40C | 1.321 V | -0.364 V | 720 ns |
+| slow_1p08V_m40C | 1.086 V | -0.501 V | 877 ns |
+| fast_1p32V_m40C | 1.320 V | -0.364 V | 718 ns |
 
 ## Model
 
 model/faiwick.py is a small-signal model of the channel. The OTA is A(s) = A0 (1 + s/z) / ((1 + s/p1)(1 + s/p2)), RF parallel to CF feeds back to SUM, C_sum holds the photodiode, pad network and wiring, and RS with C_g (OTA input, secondary pair, wiring) sits between SUM and the OTA input. With Y_F = 1/RF + s CF and Y_a = Y_F + s C_sum, the loop gain is T = A Y_F / (Y_a (1 + s RS C_g) + s C_g) and Zt = -(1/Y_F) T / (1 + T). The input noise is 4kT/RF + e_n^2 |Y_a (1 + s RS C_g) + s C_g|^2 + 4kT RS |Y_a|^2, integrated from 1 kHz to 10 MHz, and the output offset is the OTA offset plus the protection's leakage times RF.
 
-The model bench (model/bench.py, the `model` bench of signoff/faiwick.toml) takes every parameter from runs at the corner that signoff gives, through the corner's header and the extracted netlist. It breaks the loop at the OTA input (1 GH to GATE, 1 F to the drive) and fits A0, p1, p2 and z to the response with its real load, over the band where the gain is 0.1 or more. The zero comes out in the right half-plane, at 1.8 to 2.4 GHz, where it stands in for the poles beyond p2. The same run gives the OTA's input capacitance and e_n(f) from .noise. Three copies of the channel with the OTA taken out give RF, CF, C_sum, RS, the capacitance at GATE and the leakage. RF and CF alone at the bcs and wcs sections and the open loop at ss and ff give the process spread, and 40 OTA followers on the mismatch sections (seed 7) give the offset. The bench then runs benches/ac.sp at the same corner and compares bandwidths.
+The model bench (model/bench.py, the `model` bench of signoff/faiwick.toml) takes every parameter from runs at the corner that signoff gives, through the corner's header and the extracted netlist. It breaks the loop at the OTA input (1 GH to GATE, 1 F to the drive) and fits A0, p1, p2 and z to the response with its real load, over the band where the gain is 0.1 or more. The zero comes out in the right half-plane, at 1.8 to 2.4 GHz, where it stands in for the poles beyond p2. The same run gives the OTA's input capacitance and e_n(f) from .noise. Three copies of the channel with the OTA taken out give RF, CF, C_sum, RS, the capacitance at GATE and the leakage. The same open-loop deck, run 40 times on the corner's mismatch sections (seeds 1 to 40), gives the mismatch samples of the Monte Carlo below, RF, CF and the OTA's offset among them. The bench then runs benches/ac.sp at the same corner and compares bandwidths. The figures below are from `signoff sim signoff/faiwick.toml model`, the same bench that `signoff run` judges.
 
 | corner | A0 | f_u (MHz) | RF (kOhm) | CF (fF) | C_sum (fF) | RS (Ohm) | C_g (fF) | bandwidth, model / extracted (MHz) | error | peaking, model (dB) | noise, model (nA) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| typ_1p20V_27C | 752 | 91.0 | 19.91 | 697 | 3288 | 1488 | 442 | 15.61 / 15.89 | 1.79% | 0.18 | 5.34 |
-| slow_1p08V_105C | 599 | 70.0 | 22.23 | 766 | 3312 | 2109 | 451 | 12.80 / 13.03 | 1.78% | 0.14 | 6.38 |
-| slow_1p08V_m40C | 920 | 71.9 | 21.69 | 766 | 3297 | 1346 | 433 | 12.79 / 12.98 | 1.49% | 0.14 | 4.78 |
-| fast_1p32V_m40C | 832 | 118 | 17.76 | 627 | 3272 | 1016 | 441 | 19.28 / 19.61 | 1.72% | 0.27 | 4.53 |
+| typ_1p20V_27C | 752 | 90.8 | 19.91 | 743 | 3512 | 1488 | 443 | 14.77 / 15.02 | 1.70% | 0.10 | 5.55 |
+| slow_1p08V_105C | 599 | 69.8 | 22.23 | 817 | 3537 | 2109 | 453 | 12.10 / 12.31 | 1.70% | 0.06 | 6.66 |
+| slow_1p08V_m40C | 920 | 71.7 | 21.69 | 816 | 3521 | 1346 | 434 | 12.10 / 12.27 | 1.43% | 0.06 | 4.97 |
+| fast_1p32V_m40C | 832 | 117.7 | 17.76 | 668 | 3495 | 1016 | 442 | 18.27 / 18.57 | 1.63% | 0.17 | 4.68 |
 
 The specification allows a bandwidth error of 10%. The model's noise is within 1% of the extracted core's .noise at each corner.
 
 ## Monte Carlo
 
-At each corner the model draws 200 samples (seed 1): RF, CF and the OTA's gain-bandwidth with one sixth of their bcs-to-wcs or ss-to-ff span as sigma around the corner's value, and the OTA offset from the 40 mismatch runs. A sample passes when it meets the bandwidth and peaking rows and its output offset lies within 30 mV. All 200 pass at every corner (model_yield, `signoff run signoff/faiwick.toml`).
+The model's Monte Carlo draws mismatch only. A corner is already a process corner, so nothing of the process spread is drawn on top of it. At each corner the model bench runs 40 seeded mismatch samples of its open-loop block run (seeds 1 to 40): each sample gives the OTA's gain and poles, fitted sample by sample with its own bias, RF and CF on their mismatch sections, and the OTA's offset. The bench takes their mean and covariance (the logarithms of A0, the poles, the zero, RF and CF, and the offset) and draws 200 samples from that normal distribution (seed 1), each put into the channel at the corner. A sample passes when it meets the bandwidth and peaking rows and its output offset lies within 30 mV. All 200 pass at each of the four corners (model_yield in signoff/faiwick.toml) and at ss, 1.08 V, -40 C with bcs passives (signoff/crossings.toml), the crossing where peaking is highest.
 
-`make monte-carlo` runs the same 200 samples at the bandwidth row's worst corner, slow_1p08V_m40C (12.98 MHz on the extracted core), and writes doc/monte_carlo.csv and the histograms below. The lowest sample bandwidth is 11.56 MHz, the highest peaking 0.46 dB and the widest output offset 2.85 mV, so no sample fails.
+`make monte-carlo` runs the model bench and 40 mismatch samples of the ac and dc decks at slow_1p08V_m40C, the bandwidth row's worst corner, and at ss, 1.08 V, -40 C, bcs, and writes doc/monte_carlo.csv and the histograms below. Extracted core, mean plus or minus sigma (min to max):
 
-![Model Monte Carlo at slow_1p08V_m40C](monte_carlo.png)
+| corner | figure | model, 200 draws | transistors, 40 samples |
+|---|---|---|---|
+| slow_1p08V_m40C | bandwidth, MHz | 12.08 +- 0.050 (11.88 to 12.19) | 12.25 +- 0.052 (12.11 to 12.32) |
+| slow_1p08V_m40C | peaking, dB | 0.075 +- 0.043 (0 to 0.24) | 0.056 +- 0.050 (0 to 0.22) |
+| slow_1p08V_m40C | output offset, mV | 0.51 +- 0.76 (-1.89 to 2.76) | 0.56 +- 0.69 (-1.27 to 1.55) |
+| ss_1p08V_m40C_bcs | bandwidth, MHz | 17.80 +- 0.123 (17.46 to 18.15) | 18.11 +- 0.137 (17.74 to 18.37) |
+| ss_1p08V_m40C_bcs | peaking, dB | 0.48 +- 0.089 (0.22 to 0.77) | 0.44 +- 0.096 (0.27 to 0.72) |
+| ss_1p08V_m40C_bcs | output offset, mV | 0.49 +- 0.73 (-1.33 to 2.44) | 0.54 +- 0.69 (-1.28 to 1.55) |
+
+The model's sigmas are within 0.9 to 1.1 times the transistors' for bandwidth and offset, and its peaking mean is 0.02 to 0.03 dB higher. Its bandwidth sits 1.4 to 1.7% low, as at the corners. No sample of either fails a row. The 30 mismatch samples of the crossing's peaking row in signoff/crossings.toml peak at 0.717 dB at most (`signoff sim signoff/crossings.toml ac`).
+
+![Mismatch Monte Carlo at two corners, model and transistors](monte_carlo.png)
 
 ## Layout
 
@@ -142,4 +169,8 @@ At each corner the model draws 200 samples (seed 1): RF, CF and the OTA's gain-b
 |---|---|
 | ![clamp](layout_clamp.png) | ![ota_input_pair](layout_ota_input_pair.png) |
 
-The cells are drawn by the scripts in layout/ from the kit's PCells and signed off in their own configurations (DRC, LVS, extraction and their own rows). Sizes and discharge-path resistances are in the README.
+| pad_frame |
+|---|
+| ![pad_frame](layout_pad_frame.png) |
+
+The cells are drawn by the scripts in layout/ from the kit's PCells and signed off in their own configurations (DRC, LVS, extraction, their own rows and our rule rows). pad_frame places the kit's 80 um bond pad, pad_primary and the clamp with the straps between them; it is 464.9 by 316.4 um. Sizes, discharge-path resistances and the worst current densities against our ESD budget are in the README.

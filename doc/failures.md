@@ -52,6 +52,8 @@ Each entry is a failure met while the channel was built, with its cause and the 
 
 **Systematic offset.** A mirror too narrow for M6 gave -1.3 to -2.1 mV. The mirror width went to 20 um, for under 0.6 mV.
 
+**Peaking past 1 dB in mismatch samples at a crossing.** With the bond pad's load (202 fF) and the grown D1p at SUM, 2 of 40 mismatch samples of the ac deck at ss, 1.08 V, -40 C, bcs peaked 1.044 dB with CF at 0.70 pF, though every locked corner met its row. CF went to 0.74 pF, for at most 0.72 dB in 40 samples there, at some cost in bandwidth at the slow corners (12.27 MHz worst now, against 10 MHz).
+
 ## Benches
 
 **A search that never moved (power-up bench).** The first power-up deck searched for the fastest quiet ramp with `alterparam` and `reset` in a loop, and every run read 0.2 nA in the big device. `reset` drops the saved device current, so the vector was the device's last value alone, and the loop's vectors were lost each time a `tran` opened a new plot. The current is saved again after each reset and the search state is kept in variables.
