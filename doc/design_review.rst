@@ -102,7 +102,7 @@ The plan's Layout, Model and Planted faults sections got the same kind of readin
      - major
      - The circuit faults aim at blocks that stay schematic: RF at l=80u or the bias start-up left out, and CF at one tenth for the model.
      - each circuit fault caught in CI
-     - Met: the faults check of ``signoff run signoff/faiwick.toml`` catches both patches. With each applied, ``signoff sim`` at slow_1p08V_105C on the extracted core read 22.98 kOhm of transimpedance for RF at l=80u (tests/faults/tia_rf_long.patch), and 14.87 dB of model peaking with 0 of 200 model samples passing for CF at one tenth (tests/faults/tia_cf_tenth.patch)
+     - Met: the faults check of ``signoff run signoff/faiwick.toml`` catches both patches, in the CI run on a clean clone of this issue's last code: RF at l=80u (tests/faults/tia_rf_long.patch) reads 22.98 kOhm of transimpedance at slow_1p08V_105C against 22.4 kOhm, and with CF at one tenth (tests/faults/tia_cf_tenth.patch) 0 of 200 model samples pass at every corner
    * - L3
      - Magic gives every finger as its own device. In that form D1 drops 0.6 to 0.8 V less at 1.33 A and shows 25% less pad capacitance, so a schematic that fails could pass, and the HBM runs grow from 31 to about 1700 MOS devices.
      - major
