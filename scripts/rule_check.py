@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Worst margins of the kit's LU.a, LU.b and wide-metal spacing rules on drawn cells."""
+"""Worst margins of the kit's LU.a, LU.b, wide-metal spacing and TopMetal2 slit density rules on drawn cells."""
 
 import argparse
 import math
@@ -22,12 +22,22 @@ METALS = {
     "Metal5": (67, 0),
     "TopMetal2": (134, 0),
 }
+TOPMETAL2_SLIT = (134, 24)
+PASSIV = (9, 0)
 
 # LU.a and LU.b
 LATCHUP_UM = 20.0
 # The tie region is grown by a polygon inscribed in a circle, so a distance reads at most
 # 0.008% high and never low.
 CIRCLE_POINTS = 256
+# With no tie at all a distance has no finite value, so it reads as the cell's diagonal, or twice
+# the rule's distance if that is more: no tie inside the cell could be farther, and the row fails.
+NO_TIE_FLOOR_UM = 2 * LATCHUP_UM
+
+# Slt.i: slits over at least 6% of any TopMetal2 plate that holds a 35 by 35 um square.
+# The bond pad's passivation opening needs none (Slt.e) and is left out of the plate.
+SLIT_PLATE_UM = 35.0
+SLIT_MIN_PCT = 6.0
 
 # wide-metal spacing: name, layers, width above, run above, space (all um)
 SPACING_RULES = [
@@ -89,10 +99,15 @@ def covered(targets, tie_pieces, radius_dbu):
     return (targets - grown).is_empty()
 
 
-def farthest(layout, targets, ties):
-    """Largest distance in um from any point of targets to the nearest tie."""
+def no_tie_um(layout, top):
+    box = top.bbox()
+    return max(math.hypot(box.width(), box.height()) * layout.dbu, NO_TIE_FLOOR_UM)
+
+
+def farthest(layout, targets, ties, limit_um):
+    """Largest distance in um from any point of targets to the nearest tie; limit_um when there is no tie."""
     if ties.is_empty():
-        return math.inf
+        return limit_um
 
     # convex pieces, since the Minkowski sum of a ring must keep its hole
     tie_pieces = ties.decompose_convex_to_region()
@@ -111,7 +126,10 @@ def farthest(layout, targets, ties):
 
 
 def latchup_worst(layout, top):
-    """LU.b: largest distance in um from any N+ outside a well to the nearest tie, None when there is no such N+."""
+    """LU.b: largest distance in um from any N+ outside a well to the nearest tie, and whether any tie exists.
+
+    None when there is no such N+.
+    """
     activ = region(layout, top, ACTIV)
     psd = region(layout, top, PSD)
     outside_well = region(layout, top, NWELL) + region(layout, top, PWELL_BLOCK)
@@ -121,11 +139,13 @@ def latchup_worst(layout, top):
     ties = (activ & psd) - outside_well
     if nplus.is_empty():
         return None
-    return farthest(layout, nplus, ties)
+    return farthest(layout, nplus, ties, no_tie_um(layout, top)), not ties.is_empty()
 
 
 def well_tie_worst(layout, top):
-    """LU.a: largest distance in um from any P+ in an n-well to an N+ tie in the same well, None when no well holds P+."""
+    """LU.a: largest distance in um from any P+ in an n-well to an N+ tie in the same well, and whether
+    every well that holds P+ has a tie. None when no well holds P+.
+    """
     activ = region(layout, top, ACTIV)
     psd = region(layout, top, PSD)
     wells = region(layout, top, NWELL)
@@ -134,13 +154,15 @@ def well_tie_worst(layout, top):
     if pplus.is_empty():
         return None
 
-    worst = 0.0
+    worst, tied = 0.0, True
     for well in wells.each():
         inside = db.Region(well)
         targets = pplus & inside
         if not targets.is_empty():
-            worst = max(worst, farthest(layout, targets, ties & inside))
-    return worst
+            own = ties & inside
+            tied = tied and not own.is_empty()
+            worst = max(worst, farthest(layout, targets, own, no_tie_um(layout, top)))
+    return worst, tied
 
 
 # wide-metal spacing
@@ -169,6 +191,28 @@ def spacing_worst(layout, top, layers, width, run, space):
     return worst
 
 
+# slit density
+
+def slit_plates(layout, top):
+    """(plate box in um, plate area, exempt area, slit area, density in %) of each TopMetal2 plate, as
+    the kit's density deck finds them: the drawn metal opened by a 35 um square, slits not cut out.
+    """
+    metal = region(layout, top, METALS["TopMetal2"])
+    slits = region(layout, top, TOPMETAL2_SLIT)
+    opening = region(layout, top, PASSIV)
+    half = round(SLIT_PLATE_UM / 2 / layout.dbu)
+    area_um2 = layout.dbu ** 2
+    plates = []
+    for plate in metal.sized(-half).sized(half).merged().each():
+        inside = db.Region(plate)
+        exempt = (opening & inside).area() * area_um2
+        area = plate.area() * area_um2
+        cut = ((slits & inside) - opening).area() * area_um2
+        density = 100.0 * cut / (area - exempt) if area > exempt else None
+        plates.append((plate.bbox().to_dtype(layout.dbu), area, exempt, cut, density))
+    return plates
+
+
 def check(path, top_name=None):
     layout, top = load(path, top_name)
 
@@ -176,21 +220,23 @@ def check(path, top_name=None):
     # for a measured margin.
     lines = []
 
-    worst = well_tie_worst(layout, top)
-    if worst is None:
+    found = well_tie_worst(layout, top)
+    if found is None:
         lines.append("lua: no P+ active in an n-well, nothing to measure")
     else:
-        if math.isinf(worst):
-            lines.append("lua: P+ active in an n-well that has no well tie")
+        worst, tied = found
+        if not tied:
+            lines.append(f"lua: P+ active in an n-well that has no well tie, read as {worst:.1f} um")
         lines.append(("lua_worst_um", worst))
         lines.append(("lua_margin_um", LATCHUP_UM - worst))
 
-    worst = latchup_worst(layout, top)
-    if worst is None:
+    found = latchup_worst(layout, top)
+    if found is None:
         lines.append("lub: no N+ active outside an n-well, nothing to measure")
     else:
-        if math.isinf(worst):
-            lines.append("lub: N+ active outside an n-well but no substrate tie at all")
+        worst, tied = found
+        if not tied:
+            lines.append(f"lub: N+ active outside an n-well but no substrate tie at all, read as {worst:.1f} um")
         lines.append(("lub_worst_um", worst))
         lines.append(("lub_margin_um", LATCHUP_UM - worst))
 
@@ -203,6 +249,25 @@ def check(path, top_name=None):
         else:
             lines.append((f"{name}_space_um", worst))
             lines.append((f"{name}_margin_um", worst - space))
+
+    # A cell with no plate has nothing that needs slits: it reads 100% beside a plate count of 0.
+    plates = slit_plates(layout, top)
+    worst = None
+    for box, area, exempt, cut, density in plates:
+        where = f"TopMetal2 plate {box.left:.1f},{box.bottom:.1f} to {box.right:.1f},{box.top:.1f} um"
+        if exempt > 0:
+            lines.append(f"slt: {where}: {exempt:.0f} of its {area:.0f} um2 exempt, the bond pad's passivation opening")
+        if density is None:
+            lines.append(f"slt: {where}: wholly exempt")
+            continue
+        lines.append(f"slt: {where}: {cut:.0f} um2 of slits in {area - exempt:.0f} um2, {density:.2f}%")
+        worst = density if worst is None else min(worst, density)
+    if worst is None:
+        lines.append(f"slt: no TopMetal2 plate of {SLIT_PLATE_UM:g} by {SLIT_PLATE_UM:g} um outside a passivation opening, "
+                     "so none needs slits")
+        worst = 100.0
+    lines.append(("slt_plates", sum(1 for plate in plates if plate[4] is not None)))
+    lines.append(("slt_worst_pct", worst))
     return top.name, lines
 
 

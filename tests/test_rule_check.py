@@ -1,4 +1,4 @@
-"""Tests of our LU.a, LU.b and wide-metal spacing check on small layouts of known answer."""
+"""Tests of our LU.a, LU.b, wide-metal spacing and slit density check on small layouts of known answer."""
 
 import math
 import subprocess
@@ -16,6 +16,9 @@ PSD = (14, 0)
 NWELL = (31, 0)
 METAL1 = (8, 0)
 METAL2 = (10, 0)
+TOPMETAL2 = (134, 0)
+SLIT = (134, 24)
+PASSIV = (9, 0)
 
 # the inscribed 256-gon reads at most 0.008% high, and the answer is rounded to 1 nm
 TOLERANCE = 0.003
@@ -118,12 +121,21 @@ def test_latchup_ignores_nplus_in_a_well(tmp_path):
 
 
 def test_latchup_without_any_tie(tmp_path):
+    # a small cell reads twice the rule's 20 um
     path = write_gds(tmp_path, [(ACTIV, 0, 0, 1, 1)])
     result = run(path)
     values = figures(result)
-    assert values["lub_worst_um"] == math.inf
-    assert values["lub_margin_um"] < 0
-    assert "no substrate tie" in result.stdout
+    assert values["lub_worst_um"] == pytest.approx(40.0, abs=TOLERANCE)
+    assert values["lub_margin_um"] == pytest.approx(-20.0, abs=TOLERANCE)
+    assert "no substrate tie at all, read as 40.0 um" in result.stdout
+
+
+def test_latchup_without_any_tie_in_a_large_cell(tmp_path):
+    # a cell larger than 40 um across reads its diagonal, 50 um here
+    path = write_gds(tmp_path, [(ACTIV, 0, 0, 1, 1), (METAL1, 39, 29, 40, 30)])
+    values = figures(run(path))
+    assert values["lub_worst_um"] == pytest.approx(50.0, abs=TOLERANCE)
+    assert values["lub_margin_um"] == pytest.approx(-30.0, abs=TOLERANCE)
 
 
 # LU.a
@@ -160,8 +172,8 @@ def test_well_tie_in_another_well_does_not_count(tmp_path):
     boxes += well(-1, 9, 15, 12) + well_tie(0, 10, 1, 11) + pplus(4, 10, 5, 11)
     result = run(write_gds(tmp_path, boxes))
     values = figures(result)
-    assert values["lua_worst_um"] == math.inf
-    assert values["lua_margin_um"] < 0
+    assert values["lua_worst_um"] == pytest.approx(40.0, abs=TOLERANCE)
+    assert values["lua_margin_um"] == pytest.approx(-20.0, abs=TOLERANCE)
     assert "lua: P+ active in an n-well that has no well tie" in result.stdout
 
 
@@ -223,6 +235,64 @@ def test_wide_metal1(tmp_path):
     assert values["m1e_margin_um"] == pytest.approx(-0.02, abs=1e-6)
 
 
+# TopMetal2 slit density
+
+def plate(x, y, size, slits=(), slit=5.0):
+    """A square TopMetal2 plate with square slits at the given offsets from its corner."""
+    boxes = [(TOPMETAL2, x, y, x + size, y + size)]
+    boxes += [(SLIT, x + dx, y + dy, x + dx + slit, y + dy + slit) for dx, dy in slits]
+    return boxes
+
+
+FOUR = [(5, 5), (30, 5), (5, 30), (30, 30)]
+
+
+def test_unslit_plate_fails(tmp_path):
+    result = run(write_gds(tmp_path, plate(0, 0, 40)))
+    values = figures(result)
+    assert values["slt_plates"] == 1
+    assert values["slt_worst_pct"] == 0
+    assert "0 um2 of slits in 1600 um2" in result.stdout
+
+
+def test_slit_plate_known_density(tmp_path):
+    # four 5 um slits in a 40 um plate: 100 of 1600 um2
+    values = figures(run(write_gds(tmp_path, plate(0, 0, 40, FOUR))))
+    assert values["slt_worst_pct"] == pytest.approx(6.25, abs=1e-6)
+
+
+@pytest.mark.parametrize("first, second", [(FOUR, FOUR[:2]), (FOUR[:2], FOUR)])
+def test_slit_worst_plate(tmp_path, first, second):
+    # 6.25% and 3.125%, in both orders
+    values = figures(run(write_gds(tmp_path, plate(0, 0, 40, first) + plate(100, 0, 40, second))))
+    assert values["slt_plates"] == 2
+    assert values["slt_worst_pct"] == pytest.approx(3.125, abs=1e-6)
+
+
+def test_slits_beyond_the_plate_do_not_count(tmp_path):
+    # The narrow arm holds no 35 um square, so neither it nor its slit is part of the plate.
+    boxes = plate(0, 0, 40, FOUR[:2]) + [(TOPMETAL2, 40, 0, 70, 20), (SLIT, 50, 5, 60, 15)]
+    values = figures(run(write_gds(tmp_path, boxes)))
+    assert values["slt_worst_pct"] == pytest.approx(3.125, abs=1e-6)
+
+
+def test_passivation_opening_is_exempt(tmp_path):
+    # 60 um plate, 20 um opening: 100 um2 of slits in 3200 um2, and a slit in the opening counts for nothing
+    boxes = plate(0, 0, 60, FOUR) + [(PASSIV, 40, 40, 60, 60), (SLIT, 45, 45, 50, 50)]
+    result = run(write_gds(tmp_path, boxes))
+    values = figures(result)
+    assert values["slt_worst_pct"] == pytest.approx(3.125, abs=1e-6)
+    assert "400 of its 3600 um2 exempt, the bond pad's passivation opening" in result.stdout
+
+
+def test_narrow_metal_is_no_plate(tmp_path):
+    result = run(write_gds(tmp_path, [(TOPMETAL2, 0, 0, 34, 200)]))
+    values = figures(result)
+    assert values["slt_plates"] == 0
+    assert values["slt_worst_pct"] == 100
+    assert "slt: no TopMetal2 plate of 35 by 35 um" in result.stdout
+
+
 # bad input
 
 def test_missing_gds_fails(tmp_path):
@@ -256,7 +326,8 @@ def test_netlist_picks_its_drawn_cells(tmp_path):
     netlist.write_text(".subckt bias PB VDD VSS\n.ends\n.subckt drawn A B\n.ends\n")
     values = figures(run("--netlist", netlist, "--layouts", tmp_path))
     assert values == {"lub_worst_um": pytest.approx(9.0, abs=TOLERANCE),
-                      "lub_margin_um": pytest.approx(11.0, abs=TOLERANCE)}
+                      "lub_margin_um": pytest.approx(11.0, abs=TOLERANCE),
+                      "slt_plates": 0, "slt_worst_pct": 100}
 
 
 def test_netlist_with_no_drawn_cell_fails(tmp_path):
