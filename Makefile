@@ -33,10 +33,12 @@ sim: setup extracted
 layout: $(DRAWN:%=build/gds/%.gds) build/gds/pad_frame.gds
 	python3 scripts/discharge_paths.py
 
-build/gds/%.gds: layout/%.py layout/kit.py scripts/path_resistance.py scripts/path_parts.py scripts/current_density.py
+build/gds/%.gds: layout/%.py layout/kit.py scripts/path_resistance.py scripts/path_parts.py scripts/path_measure.py \
+		scripts/current_density.py
 	$(PYTHON_EXE) layout/$*.py
 
-build/gds/pad_frame.gds: layout/pad_frame.py $(FRAME_CHILDREN:%=build/gds/%.gds) layout/kit.py scripts/path_resistance.py
+build/gds/pad_frame.gds: layout/pad_frame.py $(FRAME_CHILDREN:%=build/gds/%.gds) layout/kit.py scripts/path_resistance.py \
+		scripts/path_parts.py scripts/path_measure.py scripts/current_density.py
 	$(PYTHON_EXE) layout/pad_frame.py
 
 # Magic's extraction with the fingers merged back into the schematic's units

@@ -10,6 +10,7 @@ import klayout.db as db  # noqa: E402
 
 import current_density as cd  # noqa: E402
 import kit  # noqa: E402
+import path_measure as pm  # noqa: E402
 import path_parts as pp  # noqa: E402
 from path_resistance import write_figures  # noqa: E402
 
@@ -398,12 +399,25 @@ kit.label(top, "TopMetal2", "VSS", stripe_x + span / 2, sum(vss_bar) / 2, 2.0)
 
 kit.write(layout, top)
 
-# stripes of each net and where the bars' ports sit, from the left end of the rows
-stripe_centres = {"VDD": [], "VSS": []}
-for number in range(STRIPES):
-    net = "VDD" if number % 2 == 0 else "VSS"
-    stripe_centres[net].append(number * (STRIPE + stripe_space) + STRIPE / 2)
-port_x = span / 2
+# The discharge path is measured on the written cell: the floor plan says where each run lies,
+# and the widths and cut counts are the drawn ones.
+drawn = pm.Drawn(os.path.join(kit.ROOT, "build", "gds", "clamp.gds"))
+array_box = db.DBox(array_x, array_y, array_x + row_width, array_top)
+nets = {net: drawn.net(net) for net in ("VDD", "VSS")}
+
+# stripes of each net as drawn over the array, and where the bars' ports sit, from the left end of the rows
+drawn_stripes = {}
+for net in ("VDD", "VSS"):
+    over = drawn.shapes(nets[net], "TopMetal2") & drawn.box(array_box)
+    drawn_stripes[net] = sorted((polygon.bbox().to_dtype(drawn.dbu) for polygon in over.each()),
+                                key=lambda box: box.left)
+    if not drawn_stripes[net]:
+        raise pm.MeasureError(f"clamp: no {net} stripe over the array")
+stripe_centres = {net: [box.center().x - stripe_x for box in boxes] for net, boxes in drawn_stripes.items()}
+every_centre = sorted(stripe_centres["VDD"] + stripe_centres["VSS"])
+pitch = (every_centre[-1] - every_centre[0]) / (len(every_centre) - 1)
+ports = {net: drawn.port(net)[1].x - stripe_x for net in ("VDD", "VSS")}
+bars = {"VDD": vdd_bar, "VSS": vss_bar}
 
 
 def collection(centres):
@@ -415,12 +429,14 @@ def collection(centres):
     return lengths, max(sides)
 
 
-def bar_path(centres, shares):
+def bar_path(net, shares):
     """Drop along a bar from its port to its farthest stripe, per unit of current.
 
     The bars have no cuts of their own, so the port's TopMetal2 alone carries the
     current to the nearest stripe; beyond it the three bar metals are tied at every stripe.
     """
+    centres, port_x = stripe_centres[net], ports[net]
+    y1, y2 = bars[net]
     worst = None
     for side in (-1, 1):
         beyond = sorted([(abs(centre - port_x), share) for centre, share in zip(centres, shares)
@@ -428,8 +444,11 @@ def bar_path(centres, shares):
         parts, reached = [], 0.0
         for index, (distance, _) in enumerate(beyond):
             current = sum(share for _, share in beyond[index:])
+            near, far = sorted((stripe_x + port_x + side * reached, stripe_x + port_x + side * distance))
+            window = db.DBox(near, y1, far, y2)
             metals = ["TopMetal2"] if index == 0 else BAR_METALS
-            parts.append(pp.scaled(pp.layers(metals, distance - reached, BAR), current))
+            run = drawn.run(nets[net], [(metal, window) for metal in metals], "x", "low" if side > 0 else "high")
+            parts.append(pp.scaled(run, current))
             reached = distance
         if parts:
             drop = pp.series(*parts)
@@ -438,33 +457,67 @@ def bar_path(centres, shares):
     return worst
 
 
+def stripe_runs(net, pickup=True):
+    """The net's stripes side by side, from the bar across the gap and then along the array.
+
+    The farthest row sees the gap at the whole current, then the array under an even feed.
+    """
+    runs = []
+    for box in drawn_stripes[net]:
+        if net == "VDD":
+            gap, over, full_at = (array_top, vdd_bar[0]), (box.bottom, box.top), "high"
+        else:
+            gap, over, full_at = (vss_bar[1], array_y), (box.bottom, box.top), "low"
+        pieces = [[(metal, db.DBox(box.left, y1, box.right, y2)) for metal in BAR_METALS] for y1, y2 in (gap, over)]
+        runs.append(pp.series(drawn.run(nets[net], pieces[0], "y", full_at),
+                              drawn.run(nets[net], pieces[1], "y", full_at, pickup=pickup)))
+    return pp.parallel(*runs)
+
+
 BAR_METALS = ["Metal5", "TopMetal1", "TopMetal2"]
 STRAP_METALS = ["Metal2", "Metal3", "Metal4"]
 STRAP_WIDTH = 2.3
+STRAP_BANDS = {"VSS": (1.3, 3.6), "VDD": (3.9, 6.3)}
 drain_strips = ROWS * UNITS_PER_ROW
 source_strips = ROWS * (UNITS_PER_ROW + 1)
+stripe_box = db.DBox(array_x, vss_bar[1], array_x + row_width, vdd_bar[0])
+nmos = drawn.region("Activ") - drawn.region("pSD")
 
 # discharge path, one net after the other
-lateral_rows = ROWS * STRIPES  # strap runs between stripes, both sides of each stripe
-array_length = array_top - array_y
-gaps = {"VDD": vdd_bar[0] - array_top, "VSS": array_y - vss_bar[1]}
-figures, full_length = {}, {}
+figures, full_length, cut_counts = {}, {}, {}
 for net in ("VDD", "VSS"):
     lengths, _ = collection(stripe_centres[net])
     shares = [length / span for length in lengths]
-    parts = {cut: pp.cuts(cut, counts[(cut, net)])
-             for cut in ("Cont", "Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2")}
+    parts = {}
+    for cut in ("Cont", "Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2"):
+        window = stripe_box if cut.startswith("TopVia") else array_box
+        parts[cut], cut_counts[(cut, net)] = drawn.cuts(nets[net], cut, window, nmos if cut == "Cont" else None)
 
-    # M1 strips over half a finger, then the stacked straps to the nearest stripe
-    parts["strips"] = pp.strap("Metal1", FINGER / 2, 0.29, parallel=ROWS * (UNITS_PER_ROW + (net == "VSS")))
-    parts["straps"] = pp.layers(STRAP_METALS, STRIPE + stripe_space, STRAP_WIDTH, lateral_rows)
+    # Each M1 strip carries its current over half a finger to its Via1: drains up, sources down.
+    strips = []
+    for row in range(ROWS):
+        y = array_y + row * ROW_PITCH + ACTIVE_Y
+        for strip in range(2 * UNITS_PER_ROW + 1):
+            if (strip % 2 == 0) != (net == "VSS"):
+                continue
+            sx = array_x + strip * NMOS[0]
+            y1, y2, full_at = (y, y + FINGER / 2, "high") if net == "VDD" else (y + FINGER / 2, y + FINGER, "low")
+            strips.append(drawn.run(nets[net], [("Metal1", db.DBox(sx, y1, sx + 0.3, y2))], "y", full_at))
+    parts["strips"] = pp.parallel(*strips)
 
-    # The farthest row sees the gap to its bar at the whole current, then half the array under an even feed.
-    def stripes(length):
-        return pp.layers(BAR_METALS, length, STRIPE, STRIPES // 2)
+    # Each row's straps carry the current a stripe pitch sideways, on both sides of every stripe;
+    # the widths are read over the run between the outer stripes.
+    rows = []
+    for row in range(ROWS):
+        base = array_y + row * ROW_PITCH
+        low, high = STRAP_BANDS[net]
+        window = db.DBox(stripe_x + every_centre[0], base + low, stripe_x + every_centre[-1], base + high)
+        run = drawn.run(nets[net], [(metal, window) for metal in STRAP_METALS], "x", "low")
+        rows.append(pp.scaled(run, pitch / (every_centre[-1] - every_centre[0]) / len(every_centre)))
+    parts["straps"] = pp.parallel(*rows)
 
-    parts["stripes"] = stripes(gaps[net] + array_length / 2)
-    parts["bar"] = bar_path(stripe_centres[net], shares)
+    parts["stripes"] = stripe_runs(net)
+    parts["bar"] = bar_path(net, shares)
     total = pp.series(*parts.values())
     name = f"{net.lower()}_side"
     figures[f"{name}_ohm"] = total.ohm
@@ -473,9 +526,9 @@ for net in ("VDD", "VSS"):
     figures[f"{net.lower()}_bar_ohm"] = parts["bar"].ohm
     print(f"{name}_ohm = {total.ohm:.4f}, tc1 {total.tc1_ppm:.0f} ppm/K")
     for part, value in parts.items():
-        note = f" ({counts[(part, net)]} cuts)" if (part, net) in counts else ""
+        note = f" ({cut_counts[(part, net)]} cuts)" if (part, net) in cut_counts else ""
         print(f"  {part}: {1000 * value.ohm:.2f} mOhm, {value.tc1_ppm:.0f} ppm/K{note}")
-    full = dict(parts, stripes=stripes(gaps[net] + array_length))
+    full = dict(parts, stripes=stripe_runs(net, pickup=False))
     full_length[net] = pp.series(*full.values()).ohm
 figures["vdd_to_vss_ohm"] = figures["vdd_side_ohm"] + figures["vss_side_ohm"]
 print(f"vdd_to_vss_ohm = {figures['vdd_to_vss_ohm']:.4f}")
@@ -491,17 +544,17 @@ for net, strips in (("VDD", drain_strips), ("VSS", source_strips)):
     lengths, one_side = collection(stripe_centres[net])
     share = max(lengths) / span
     tally.line(f"{side} strip", "Metal1", strip_ma, 0.29)
-    tally.cuts(f"{side} strip contacts", "Cont", strip_ma, counts[("Cont", net)] / strips)
-    tally.cuts(f"{side} strip Via1", "Via1", strip_ma, counts[("Via1", net)] / strips)
+    tally.cuts(f"{side} strip contacts", "Cont", strip_ma, cut_counts[("Cont", net)] / strips)
+    tally.cuts(f"{side} strip Via1", "Via1", strip_ma, cut_counts[("Via1", net)] / strips)
     tally.lines(f"{net} row strap into a stripe", STRAP_METALS, row_ma * one_side / span, STRAP_WIDTH)
     for cut in ("Via2", "Via3"):
-        tally.cuts(f"{net} row strap {cut}", cut, row_ma, counts[(cut, net)] / ROWS)
+        tally.cuts(f"{net} row strap {cut}", cut, row_ma, cut_counts[(cut, net)] / ROWS)
     crossings = ROWS * len(stripe_centres[net])
-    tally.cuts(f"{net} strap to stripe Via4", "Via4", row_ma * share, counts[("Via4", net)] / crossings)
+    tally.cuts(f"{net} strap to stripe Via4", "Via4", row_ma * share, cut_counts[("Via4", net)] / crossings)
     tally.lines(f"{net} stripe at its bar", BAR_METALS, ZAP_MA * share, STRIPE)
     for cut in ("TopVia1", "TopVia2"):
-        tally.cuts(f"{net} stripe {cut}", cut, ZAP_MA * share, counts[(cut, net)] / len(stripe_centres[net]))
-    sides = [sum(length for centre, length in zip(stripe_centres[net], lengths) if (centre - port_x) * sign > 0)
+        tally.cuts(f"{net} stripe {cut}", cut, ZAP_MA * share, cut_counts[(cut, net)] / len(stripe_centres[net]))
+    sides = [sum(length for centre, length in zip(stripe_centres[net], lengths) if (centre - ports[net]) * sign > 0)
              for sign in (-1, 1)]
     tally.line(f"{net} bar at its port", "TopMetal2", ZAP_MA * max(sides) / span, BAR)
 

@@ -9,6 +9,7 @@ from kit import db
 
 sys.path.insert(0, os.path.join(kit.ROOT, "scripts"))
 import current_density as cd  # noqa: E402
+import path_measure as pm  # noqa: E402
 import path_parts as pp  # noqa: E402
 import path_resistance as pr  # noqa: E402
 
@@ -327,9 +328,11 @@ def main():
                 cut_x1, cut_x2 = (x1, strap_x1) if toward_strap else (strap_x2, x2)
             via2 = draw_stripe(array, side, x1, x2, y1, y2, cut_x1, cut_x2)
             # the part beyond the array carries the stripe's whole current
-            feed = cut_x2 - array.x1 if toward_strap == (side == "drain") else array.x0 - cut_x1
+            exits_high = toward_strap == (side == "drain")
+            feed = (array.x1, cut_x2) if exits_high else (cut_x1, array.x0)
             runs.setdefault((array.kind, side), []).append(
-                dict(feed=max(feed, 0.0), pickup=array.x1 - array.x0, width=y2 - y1, rows=rows, via2=via2))
+                dict(feed=feed, pickup=(array.x0, array.x1), cuts=(cut_x1, cut_x2), y=(y1, y2),
+                     full_at="high" if exits_high else "low", width=y2 - y1, rows=rows, via2=via2))
 
     # PAD strap on the stripe layers only, from the first drain stripe to the last
     drains = [(y1, y2) for array in (d1n, d1p) for side, y1, y2, _ in array.stripes(ring_y1, ring_y2)
@@ -375,58 +378,101 @@ def main():
     print(f"{CELL}: {cell_w:.1f} x {height_top + MARGIN:.1f} um")
 
     contacts = {array.kind: unit_contacts(layout, array) for array in (d1n, d1p)}
-    path_figures(d1n, d1p, runs, spine_cuts, contacts, (strap_y1, strap_y2), (bottom, height_top))
+    spines = {"n": db.DBox(left_spine[0], bottom, left_spine[1], height_top),
+              "p": db.DBox(right_spine[0], bottom, right_spine[1], height_top)}
+    gds = os.path.join(kit.ROOT, "build", "gds", f"{CELL}.gds")
+    path_figures(gds, d1n, d1p, runs, db.DBox(strap_x1, strap_y1, strap_x2, strap_y2), spines)
     current_figures(d1n, d1p, runs, spine_cuts, contacts)
 
 
-def path_figures(d1n, d1p, runs, spine_cuts, contacts, strap_span, spine_span):
-    """Discharge path from each port to the farthest unit, with its temperature coefficient."""
+def halves(drawn, net, metals, box, middle):
+    """A strap fed at its middle: two halves side by side, each picking up its current evenly."""
+    lower = db.DBox(box.left, box.bottom, box.right, middle)
+    upper = db.DBox(box.left, middle, box.right, box.top)
+    return pp.parallel(drawn.run(net, [(metal, lower) for metal in metals], "y", "high", pickup=True),
+                       drawn.run(net, [(metal, upper) for metal in metals], "y", "low", pickup=True))
 
-    # Every strap picks up its current evenly along its length, so its far end sees half the end-to-end drop.
-    even = 0.5
+
+def path_figures(gds, d1n, d1p, runs, strap_box, spines):
+    """Discharge path from each port to the farthest unit, with its temperature coefficient.
+
+    The windows come from the floor plan; every width and cut count is read back from the written cell.
+    """
+    drawn = pm.Drawn(gds)
+    pad = drawn.net("PAD")
+    _, pad_point = drawn.port("PAD")
     figures = {}
-    for array, name in ((d1n, "vss_to_pad"), (d1p, "pad_to_vdd")):
-        units = array.units
-        parts = {
-            "pad strap": pp.scaled(pp.layers(STRIPES, (strap_span[1] - strap_span[0]) / 2, STRAP_W, 2), even),
-            "rail spine": pp.scaled(pp.layers(SPINE, (spine_span[1] - spine_span[0]) / 2, SPINE_W, 2), even),
-        }
-        # the stripes bring their current in on both Metal2 and Metal3, so the spine's Via2 is not in series
-        for cut, count in spine_cuts[array.kind].items():
-            if cut != "Via2":
-                parts[f"spine {cut}"] = pp.cuts(cut, count)
+    for array, name, rail in ((d1n, "vss_to_pad", "VSS_P"), (d1p, "pad_to_vdd", "VDD_P")):
+        net = drawn.net(rail)
+        port_metal, port_point = drawn.port(rail)
+        spine = spines[array.kind]
+        nets = {"drain": pad, "source": net}
+        parts, counts = {}, {}
+
+        # The spine is the port's metal and those tied below it by cuts over the spine. The stripes
+        # bring their current in on both their metals, so only the cuts above the higher of them are
+        # in series, up to the port's metal.
+        stack = [port_metal]
+        while stack[-1] != "Metal1":
+            below = pm.METALS[pm.METALS.index(stack[-1]) - 1]
+            if drawn.count(net, pm.cuts_between(below, stack[-1])[0], spine) < 1:
+                break
+            stack.append(below)
+        entries = [metal for metal in STRIPES if metal in stack]
+        if not entries:
+            raise pm.MeasureError(f"{rail}: the spine reaches none of the stripes' metals")
+        for cut in pm.cuts_between(entries[-1], port_metal):
+            parts[f"spine {cut}"], counts[f"spine {cut}"] = drawn.cuts(net, cut, spine)
+
+        parts["pad strap"] = halves(drawn, pad, STRIPES, strap_box, pad_point.y)
+        parts["rail spine"] = halves(drawn, net, [metal for metal in SPINE if metal in stack], spine, port_point.y)
+
+        # units, with a little room beyond the array for the source bands' Via1
+        window = db.DBox(array.x0 - 1.0, array.y0, array.x1 + 1.0, array.y0 + array.height)
+        diffusion = drawn.region("Activ") & drawn.region("pSD") if array.kind == "p" else \
+            drawn.region("Activ") - drawn.region("pSD")
         for side in ("drain", "source"):
-            stripes = [pp.series(*[part for part in (
-                pp.layers(STRIPES, run["feed"], run["width"]) if run["feed"] > 0 else None,
-                pp.scaled(pp.layers(STRIPES, run["pickup"], run["width"]), even)) if part])
-                for run in runs[(array.kind, side)]]
+            stripes, via2 = [], 0
+            for run in runs[(array.kind, side)]:
+                y1, y2 = run["y"]
+                pickup, feed = [[(metal, db.DBox(x1, y1, x2, y2)) for metal in STRIPES]
+                                for x1, x2 in (run["pickup"], run["feed"])]
+                stripe = drawn.run(nets[side], pickup, "x", run["full_at"], pickup=True)
+                if run["feed"][1] > run["feed"][0]:
+                    stripe = pp.series(stripe, drawn.run(nets[side], feed, "x", run["full_at"]))
+                stripes.append(stripe)
+                via2 += drawn.count(nets[side], "Via2", db.DBox(run["cuts"][0], y1, run["cuts"][1], y2))
             parts[f"{side} stripes"] = pp.parallel(*stripes)
-            parts[f"{side} Cont"] = pp.cuts("Cont", contacts[array.kind][side] * units)
-            for cut, count in array.count[side].items():
-                parts[f"{side} {cut}"] = pp.cuts(cut, count)
-        # Under an even pick-up over a finger of length L, a part from a to b from the far
-        # end carries (b^2 - a^2) / (2 L) of its full-current drop.
-        length = UNIT_H - DRAIN_REACH
-        parts["drain fingers"] = pp.series(
-            pp.scaled(pp.strap("Metal1", WIDE_FROM, DRAIN_FINGER, units), WIDE_FROM / (2 * length)),
-            pp.scaled(pp.strap("Metal1", length - WIDE_FROM, DRAIN_WIDE, units), (length + WIDE_FROM) / (2 * length)))
-        parts["source fingers"] = pp.scaled(
-            pp.strap("Metal1", UNIT_H - SOURCE_REACH, array.dev["pcell_metal"], 2 * units), even)
+            parts[f"{side} Cont"], counts[f"{side} Cont"] = drawn.cuts(nets[side], "Cont", window, diffusion)
+            parts[f"{side} Via1"], counts[f"{side} Via1"] = drawn.cuts(nets[side], "Via1", window)
+            if via2 < 1:
+                raise pm.MeasureError(f"D1{array.kind}: no {side} stripe has Via2")
+            parts[f"{side} Via2"], counts[f"{side} Via2"] = pp.cuts("Via2", via2), via2
+
+        # Each unit's drain finger gathers its contacts evenly up to its Via1, and each source
+        # finger gathers those beyond its widened part.
+        fingers = {"drain": [], "source": []}
+        centre = sum(array.dev["drain"]) / 2
+        for row in range(array.rows):
+            near, far = ("high", "low") if row % 2 == 0 else ("low", "high")
+            for column in range(array.columns):
+                x = array.x0 + column * PITCH
+                box = db.DBox(*array.local(row, x + centre - DRAIN_WIDE / 2, 0.0, x + centre + DRAIN_WIDE / 2,
+                                           UNIT_H - DRAIN_REACH))
+                fingers["drain"].append(drawn.run(pad, [("Metal1", box)], "y", near, pickup=True))
+                for s1, s2 in array.dev["sources"]:
+                    box = db.DBox(*array.local(row, x + s1, SOURCE_REACH, x + s2, UNIT_H))
+                    fingers["source"].append(drawn.run(net, [("Metal1", box)], "y", far, pickup=True))
+        parts["drain fingers"] = pp.parallel(*fingers["drain"])
+        parts["source fingers"] = pp.parallel(*fingers["source"])
+
         total = pp.series(*parts.values())
         figures[f"{name}_ohm"] = total.ohm
         figures[f"{name}_tc1_ppm"] = total.tc1_ppm
         print(f"{name}_ohm = {total.ohm:.4f}, tc1 {total.tc1_ppm:.0f} ppm/K")
         for part, value in parts.items():
-            where, cut = part.split()
-            count = ""
-            if cut in pr.CUT_OHM:
-                if where == "spine":
-                    count = f" ({spine_cuts[array.kind][cut]} cuts)"
-                elif cut == "Cont":
-                    count = f" ({contacts[array.kind][where] * units} cuts)"
-                else:
-                    count = f" ({array.count[where][cut]} cuts)"
-            print(f"  {part}: {1000 * value.ohm:.2f} mOhm, {value.tc1_ppm:.0f} ppm/K{count}")
+            note = f" ({counts[part]} cuts)" if part in counts else ""
+            print(f"  {part}: {1000 * value.ohm:.2f} mOhm, {value.tc1_ppm:.0f} ppm/K{note}")
     pr.write_figures(os.path.join(kit.ROOT, "build", "gds", f"{CELL}.path"), figures)
 
 
