@@ -8,6 +8,8 @@ from kit import db
 
 sys.path.insert(0, os.path.join(kit.ROOT, "scripts"))
 import current_density as cd  # noqa: E402
+import path_measure as pm  # noqa: E402
+import path_parts as pp  # noqa: E402
 import path_resistance as pr  # noqa: E402
 
 CELL = "pad_frame"
@@ -29,14 +31,13 @@ TM1_SPACE = 1.9
 # so the straps cross the clamp's capacitors as strips of 29 um and carry slits only elsewhere.
 STRIP = 29.0
 LAST_STRIP = 5.0
-SLIT = 3.0
-SLIT_PITCH = 14.0
+# Every plate of 35 by 35 um needs 6% of slits (Slt.i). Slits of 5 um at 13 um leave about 10%
+# between the via fields, and 7% of the PAD plate even with the bond pad counted in it.
+SLIT = 5.0
+SLIT_PITCH = 13.0
 SLIT_MARGIN = 1.0
 SLIT_DATATYPE = 24
 SLIT_REACH = 15.0
-# Sparse holes of area fraction f raise a sheet's resistance by (1 + f) / (1 - f).
-SLIT_AREA = (SLIT / SLIT_PITCH) ** 2
-SLIT_FACTOR = (1 + SLIT_AREA) / (1 - SLIT_AREA)
 # TopMetal1 beside each spine and under the feed's landing, for more TopVia2
 TM1_BESIDE = 27.0
 LANDING_TM1 = 6.0
@@ -56,8 +57,8 @@ GROUP_GAP = 0.32
 END_INSET = 0.3
 LANDING = [("Via3", "Metal4"), ("Via4", "Metal5"), ("TopVia1", "TopMetal1"), ("TopVia2", None)]
 
-# the kit's bond pad with every metal under its TopMetal2
-BONDPAD = dict(stack="t", bottomMetal="1")
+# the kit's bond pad with its own stack, Metal3 to TopMetal2: one down to Metal1 adds about 58 fF at PAD
+BONDPAD = dict()
 
 NAMES = {number: name for name, number in kit.LAYERS.items()}
 
@@ -192,13 +193,16 @@ def rect(top, layer, box):
 
 
 def slits(top, metal, keepout, fields):
-    """Slits wherever one fits inside the metal and off the keep-out region.
+    """Slits wherever one fits inside metal that holds a 2 SLIT_REACH square, off the keep-out region.
 
     A row runs just outside each via field first, so that no field leaves a band wider than
-    itself without slits, and a fixed grid fills the rest.
+    itself without slits, and a fixed grid fills the rest. Narrower metal needs no slits, and
+    each one there would only add resistance.
     """
     margin = round(SLIT_MARGIN * 1000) + 50
-    allowed = metal.sized(-round(SLIT_MARGIN * 1000)) - keepout.sized(round(SLIT_MARGIN * 1000))
+    reach = round(SLIT_REACH * 1000)
+    allowed = (metal.sized(-reach).sized(reach) & metal.sized(-round(SLIT_MARGIN * 1000))) - \
+        keepout.sized(round(SLIT_MARGIN * 1000))
     pitch = round(SLIT_PITCH * 1000)
     size = round(SLIT * 1000)
     candidates = []
@@ -246,17 +250,6 @@ def free_band(mim, x1, x2, around):
     if not below or not above:
         raise FrameError(f"the clamp has no capacitor row below and above y = {around}")
     return max(below), min(above)
-
-
-def sheet(*layers):
-    """Ohm per um of run for metals side by side, each given with its width."""
-    return 1.0 / sum(width / pr.SHEET_MOHM[metal] for metal, width in layers) * 1e-3
-
-
-def tc1_ppm(parts):
-    """Resistance-weighted first-order coefficient of parts in series."""
-    total = sum(ohm for _, ohm in parts)
-    return sum(pr.TC1_PPM[layer] * ohm for layer, ohm in parts) / total
 
 
 def main():
@@ -424,12 +417,15 @@ def main():
 
     kit.write(layout, top)
 
-    # feed and straps, from where the current enters them to where it leaves
-    # A strap that picks up its current evenly along a run gives its far end half the run's drop.
-    even = 0.5
+    # Feed and straps, from where the current enters them to where it leaves, measured on the
+    # written frame: the shapes above say where each run lies, the drawn metal gives its width.
+    drawn = pm.Drawn(os.path.join(kit.ROOT, "build", "gds", f"{CELL}.gds"))
+    nets = {net: drawn.net(net) for net in ("PAD", "VDD", "VSS")}
 
-    def slotted(length, width):
-        return SLIT_FACTOR * pr.strap_ohm("TopMetal2", length, width)
+    def run(net, pieces, x1, x2, full_at="low", pickup=False):
+        """A run along x over x1 to x2; pieces are (metal, bottom, top)."""
+        return drawn.run(nets[net], [(metal, db.DBox(x1, y1, x2, y2)) for metal, y1, y2 in pieces], "x",
+                         full_at, pickup)
 
     def along_bar(net, strip, tied_at_edge):
         """From the clamp's edge along the bar to its farthest stripe, each stripe taking its share.
@@ -437,14 +433,14 @@ def main():
         The bar's three metals are tied only where a stripe's cuts meet them, so up to the first
         stripe the strip's TopMetal2 alone carries the current unless the frame ties them at the edge.
         """
-        tied = sheet(("TopMetal2", strip.height()), ("TopMetal1", bars[net].height()),
-                     ("Metal5", bars[net].height()))
-        alone = sheet(("TopMetal2", strip.height()))
-        ohm, x, share = 0.0, edge, 1.0
+        tied = [("TopMetal2", strip.bottom, strip.top)] + [(metal, bars[net].bottom, bars[net].top)
+                                                            for metal in ("TopMetal1", "Metal5")]
+        parts, x, share = [], edge, 1.0
         for index, centre in enumerate(stripes[net]):
-            ohm += share * (centre - x) * (tied if index or tied_at_edge else alone)
+            pieces = tied if index or tied_at_edge else tied[:1]
+            parts.append(pp.scaled(run(net, pieces, x, centre), share))
             x, share = centre, share - 1.0 / len(stripes[net])
-        return ohm
+        return pp.series(*parts)
 
     # The clamp's own figure runs along its bars from the port in their middle. Here the
     # current enters a bar at the cell's edge instead, so only the longer run's excess is added.
@@ -453,73 +449,85 @@ def main():
         if name not in clamp_bars:
             raise FrameError(f"build/gds/clamp.path has no {name}")
 
-    feed_width = feed.height()
-    parts = {
-        "feed": [
-            ("TopMetal2", pr.strap_ohm("TopMetal2", pad_radius, 2 * pad_radius)),
-            ("TopMetal2", slotted(strap.left - pad_right, feed_width)),
-            ("TopMetal2", even * slotted(strap.width(), feed_width)),
-        ] + [(cut, pr.cuts_ohm(cut, landing[cut])) for cut, _ in LANDING],
-    }
+    def excess(net, strip, tied_at_edge):
+        bar = along_bar(net, strip, tied_at_edge)
+        extra = bar.ohm - clamp_bars[f"{net.lower()}_bar_ohm"]
+        if not extra > 0:
+            raise FrameError(f"the {net} bar from the clamp's edge reads no more than from its port")
+        return pp.Part(extra, bar.tc1_ppm)
+
+    feed_band = [("TopMetal2", feed.bottom, feed.top)]
+    parts = {"feed": {
+        "bond pad": run("PAD", [("TopMetal2", pad_centre.y - pad_radius, pad_centre.y + pad_radius)],
+                        pad_centre.x, pad_right),
+        "feed": run("PAD", feed_band, pad_right, strap.left),
+        "over the strap": run("PAD", feed_band, strap.left, strap.right, pickup=True),
+    }}
+    landing = {}
+    for cut, _ in LANDING:
+        parts["feed"][f"landing {cut}"], landing[cut] = drawn.cuts(nets["PAD"], cut,
+                                                                   wide if cut == "TopVia2" else strap)
+
     def strips_from(level):
         """The VDD strips from the collector at the spine's level: each strip's own run across the
         capacitors, behind the collector's run up or down to it, solved as a ladder."""
-        def run(a, b):
-            # above the spine's plate the whole plate carries it, below only the collector
+        def run_up(a, b):
+            # the plate above the spine's level, only the collector below it
             low, high = sorted((a, b))
-            inside = max(0.0, high - max(low, vdd_plate.bottom))
-            return slotted(inside, vdd_plate.width()) + slotted(high - low - inside, collector.width())
+            return drawn.run(nets["VDD"], [("TopMetal2", db.DBox(vdd_plate.left, low, clamp_box.left - 1, high))],
+                             "y", "low")
 
-        total = 0.0
+        total = []
         for side in ([b for b in vdd_strips if b.center().y >= level],
                      [b for b in vdd_strips if b.center().y < level]):
             side = sorted(side, key=lambda b: abs(b.center().y - level))
             if not side:
                 continue
-            ohm = None
+            ladder = None
             for index in range(len(side) - 1, -1, -1):
-                strip = pr.strap_ohm("TopMetal2", edge - clamp_box.left, side[index].height())
-                if ohm is not None:
-                    ohm = 1 / (1 / strip + 1 / (run(side[index].center().y, side[index + 1].center().y) + ohm))
+                strip = run("VDD", [("TopMetal2", side[index].bottom, side[index].top)], clamp_box.left, edge)
+                if ladder is not None:
+                    ladder = pp.parallel(strip, pp.series(run_up(side[index].center().y, side[index + 1].center().y),
+                                                          ladder))
                 else:
-                    ohm = strip
-            ohm += run(level, side[0].center().y)
-            total += 1 / ohm
-        return 1 / total
+                    ladder = strip
+            total.append(pp.series(run_up(level, side[0].center().y), ladder))
+        return pp.parallel(*total)
 
     spine = spines["VDD"]
-    parts["vdd_strap"] = [
-        ("TopVia2", pr.cuts_ohm("TopVia2", spine_cuts["VDD"])),
-        ("TopMetal2", even * slotted(spine.width(), vdd_plate.height())),
-        ("TopMetal2", slotted(clamp_box.left - spine.right, vdd_plate.height())),
-        ("TopMetal2", strips_from(spine.center().y)),
-        ("TopMetal2", along_bar("VDD", vdd_bar_strip, tied_at_edge=False) - clamp_bars["vdd_bar_ohm"]),
-    ]
+    plate_band = [("TopMetal2", vdd_plate.bottom, vdd_plate.top)]
+    parts["vdd_strap"] = {
+        "spine TopVia2": drawn.cuts(nets["VDD"], "TopVia2", beside["VDD"])[0],
+        "over the spine": run("VDD", plate_band, spine.left, spine.right, "high", pickup=True),
+        "plate": run("VDD", plate_band, spine.right, clamp_box.left),
+        "strips": strips_from(spine.center().y),
+        "bar": excess("VDD", vdd_bar_strip, tied_at_edge=False),
+    }
     spine = spines["VSS"]
-    parts["vss_strap"] = [
-        ("TopVia2", pr.cuts_ohm("TopVia2", spine_cuts["VSS"])),
-        ("TopMetal2", even * slotted(spine.width(), vss_plate.height())),
-        ("TopMetal2", (crossing.right - spine.right) * sheet(
-            ("TopMetal2", crossing.height() / SLIT_FACTOR), ("TopMetal2", below.height()),
-            ("TopMetal1", crossing.height()), ("Metal5", crossing.height()))),
-        ("TopMetal2", CLEAR * sheet(
-            ("TopMetal2", vss_bar_strip.height()), ("TopMetal1", neck.height()), ("Metal5", neck.height()))),
-        ("TopMetal2", along_bar("VSS", vss_bar_strip, tied_at_edge=True) - clamp_bars["vss_bar_ohm"]),
-    ]
+    parts["vss_strap"] = {
+        "spine TopVia2": drawn.cuts(nets["VSS"], "TopVia2", beside["VSS"])[0],
+        "over the spine": run("VSS", [("TopMetal2", vss_plate.bottom, vss_plate.top)], spine.left, spine.right,
+                              "high", pickup=True),
+        "crossing": run("VSS", [("TopMetal2", below.bottom, crossing.top)] + [
+            (metal, crossing.bottom, crossing.top) for metal in ("TopMetal1", "Metal5")], spine.right, crossing.right),
+        "neck": run("VSS", [("TopMetal2", vss_bar_strip.bottom, vss_bar_strip.top)] + [
+            (metal, neck.bottom, neck.top) for metal in ("TopMetal1", "Metal5")], edge - CLEAR, edge),
+        "bar": excess("VSS", vss_bar_strip, tied_at_edge=True),
+    }
     figures = {}
     for name, series in parts.items():
-        ohm = pr.series(*[value for _, value in series])
-        figures[f"{name}_ohm"] = ohm
-        figures[f"{name}_tc1_ppm"] = tc1_ppm(series)
-        print(f"{name}_ohm = {ohm:.4f}")
-        for layer, value in series:
-            print(f"  {layer}: {1000 * value:.2f} mOhm")
+        total = pp.series(*series.values())
+        figures[f"{name}_ohm"] = total.ohm
+        figures[f"{name}_tc1_ppm"] = total.tc1_ppm
+        print(f"{name}_ohm = {total.ohm:.4f}, tc1 {total.tc1_ppm:.0f} ppm/K")
+        for part, value in series.items():
+            print(f"  {part}: {1000 * value.ohm:.2f} mOhm")
     pr.write_figures(os.path.join(kit.ROOT, "build", "gds", f"{CELL}.path"), figures)
 
     # Current density at the zap's peak. Each run is taken at its narrowest piece with the
     # whole current, and its metals side by side share nothing, which reads high.
     tally = cd.Tally()
-    tally.line("feed off the bond pad", "TopMetal2", ZAP_MA, feed_width)
+    tally.line("feed off the bond pad", "TopMetal2", ZAP_MA, feed.height())
     for cut, _ in LANDING:
         tally.cuts(f"feed landing {cut}", cut, ZAP_MA, landing[cut])
     tally.line("VDD strap strip", "TopMetal2", ZAP_MA, min(b.height() for b in vdd_strips))
@@ -527,7 +535,7 @@ def main():
     tally.line("VSS strap crossing", "TopMetal2", ZAP_MA, crossing.height())
     tally.line("VSS strap at the bar", "TopMetal2", ZAP_MA, vss_bar_strip.height())
     for net in ("VDD", "VSS"):
-        tally.cuts(f"{net} spine TopVia2", "TopVia2", ZAP_MA, spine_cuts[net])
+        tally.cuts(f"{net} spine TopVia2", "TopVia2", ZAP_MA, drawn.count(nets[net], "TopVia2", beside[net]))
     pr.write_figures(os.path.join(kit.ROOT, "build", "gds", f"{CELL}.current"), tally.figures())
     print("current density at 1.33 A:")
     print("\n".join(tally.report()))
@@ -539,6 +547,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except FrameError as error:
+    except (FrameError, pm.MeasureError) as error:
         print(f"pad_frame: {error}", file=sys.stderr)
         sys.exit(1)
