@@ -169,3 +169,34 @@ def test_cuts_between():
     assert pm.cuts_between("Metal3", "TopMetal1") == ["Via3", "Via4", "TopVia1"]
     assert pm.cuts_between("TopMetal1", "Metal3") == ["Via3", "Via4", "TopVia1"]
     assert pm.cuts_between("Metal2", "Metal2") == []
+
+
+def test_narrowed_spine_of_the_drawn_cell_raises_its_figure(tmp_path):
+    """Needs `make layout` first: pad_primary's VDD_P spine, as drawn and with 4 of its 12 um cut away."""
+    path = os.path.join(ROOT, "build", "gds", "pad_primary.gds")
+    spine_metals = ["Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
+
+    def spine_figure(gds):
+        drawn = pm.Drawn(gds)
+        net = drawn.net("VDD_P")
+        metal, point = drawn.port("VDD_P")
+        spine = next(p for p in drawn.shapes(net, metal).each() if p.inside(point.to_itype(drawn.dbu)))
+        box = spine.bbox().to_dtype(drawn.dbu)
+        return drawn.run(net, [(m, box) for m in spine_metals], "y", "low").ohm, box
+
+    drawn_ohm, box = spine_figure(path)
+    layout = db.Layout()
+    layout.read(path)
+    top = layout.top_cell()
+    top.flatten(-1, True)
+    cut = db.Region(db.DBox(box.right - 4, box.bottom, box.right, box.top).to_itype(layout.dbu))
+    for metal in spine_metals:
+        index = layout.layer(*pm.LAYERS[metal])
+        narrowed = db.Region(top.shapes(index)) - cut
+        top.shapes(index).clear()
+        top.shapes(index).insert(narrowed)
+    narrowed_path = str(tmp_path / "pad_primary.gds")
+    layout.write(narrowed_path)
+    narrowed_ohm, _ = spine_figure(narrowed_path)
+    assert box.width() == pytest.approx(12.0)
+    assert narrowed_ohm == pytest.approx(drawn_ohm * 12 / 8, rel=1e-3)
