@@ -22,9 +22,9 @@ Xbias PB VDD_T VSS_T bias
 
 * estimated wire loads between blocks
 * The drawn cells bring their own wiring from extraction, so none of these lies inside one.
-* bond pad with its feed: the pad frame's PAD wiring less pad_primary's own, from
-* `make extracted` (the kit's 80 um bond pad on every metal reads 152 fF alone)
-Cw_pad PAD VSS 202f
+* bond pad with its feed: the pad frame's PAD wiring less pad_primary's own, 544.8 less
+* 397.5 fF in the merged netlists of `make extracted`, the kit's bond pad on its own stack
+Cw_pad PAD VSS 147f
 Cw_sum SUM VSS_T 20f
 Cw_gate GATE VSS_T 5f
 Cw_out OUT VSS_T 20f
