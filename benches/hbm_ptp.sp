@@ -17,7 +17,7 @@ Rvss_strap2 vss_p2 vss {r_vss_strap} tc1={tc_vss_strap}
 Rline2 pad2 sum2 0.5
 Rbus_vdd2 vdd vdd_t2 0.5
 Rbus_vss2 vss vss_t2 0.5
-Cw_pad2 pad2 vss 202f
+Cw_pad2 pad2 vss 147f
 Cw_sum2 sum2 vss_t2 20f
 Cw_gate2 gate2 vss_t2 5f
 

@@ -35,7 +35,7 @@ Rline pad sum 0.5
 Rbus_vdd vdd vdd_t 0.5
 Rbus_vss vss vss_t 0.5
 Xbias pb vdd_t vss_t bias
-Cw_pad pad vss 202f
+Cw_pad pad vss 147f
 Cw_sum sum vss_t 20f
 Cw_gate gate vss_t 5f
 Cw_out out vss_t 20f
