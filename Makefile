@@ -60,7 +60,7 @@ build/merged/pad_frame.spice: build/gds/pad_frame.gds circuits/pad_frame.sp $(FR
 crossings: setup
 	$(PYTHON) scripts/crossings.py
 
-# the model's Monte Carlo beside the transistors' mismatch samples at two corners, outside CI
+# the model's Monte Carlo beside transistor mismatch samples on seeds it was not fitted to, at two corners, outside CI
 monte-carlo: setup extracted
 	$(PYTHON) scripts/monte_carlo.py
 
