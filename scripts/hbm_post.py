@@ -16,6 +16,8 @@ RAW = "hbm.raw"
 MOS_MODEL = re.compile(r"sg13g2_(lv|hv)_[np]mos_psp(_rf)?")
 MOS_INSTANCE = re.compile(r"nsg13_(lv|hv)_[np]mos")
 NUMBERED_LINE = re.compile(r"\s*\d+ : (.*)")
+TIME_VALUE = re.compile(r"([0-9]*\.?[0-9]+(?:e[+-]?[0-9]+)?)([fpnum]?)s?")
+TIME_SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 GROUND = {"0", "gnd"}
 FAMILIES = ("lv", "hv")
 
@@ -178,17 +180,20 @@ def largest_terminal_voltage(voltages, terminals):
     return largest
 
 
-def largest_gate_voltage(voltages, pairs):
-    """max over pairs of |v(node) - v(reference)| for t >= 10 ns, the value at 10 ns interpolated."""
+def largest_gate_voltage(voltages, pairs, zap=0.0):
+    """max over pairs of |v(node) - v(reference)| from 10 ns after the zap on, the value then interpolated."""
     t = voltages.time
-    if t[-1] < GATE_GRACE_S:
-        raise PostError(f"the run ends at {t[-1]:.3g} s, before the first {GATE_GRACE_S:.0e} s pass")
-    later = t >= GATE_GRACE_S
+    if zap < t[0]:
+        raise PostError(f"the zap at {zap:.3g} s lies before the run starts at {t[0]:.3g} s")
+    grace = zap + GATE_GRACE_S
+    if t[-1] < grace:
+        raise PostError(f"the run ends at {t[-1]:.3g} s, before {GATE_GRACE_S:.0e} s after the zap pass")
+    later = t >= grace
     largest = 0.0
     for node, reference in pairs:
         v = voltages.matrix([node, reference])
         difference = v[:, 0] - v[:, 1]
-        at_grace = np.interp(GATE_GRACE_S, t, difference)
+        at_grace = np.interp(grace, t, difference)
         largest = max(largest, abs(at_grace), float(np.abs(difference[later]).max(initial=0.0)))
     return largest
 
@@ -200,6 +205,14 @@ def gate_pair(text):
     return node, reference
 
 
+def time_value(text):
+    """Seconds from a SPICE-style time such as 5u, 5us or 5e-6."""
+    match = TIME_VALUE.fullmatch(text.strip().lower())
+    if not match:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a time")
+    return float(match.group(1)) * TIME_SCALE[match.group(2)]
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     which = parser.add_mutually_exclusive_group(required=True)
@@ -207,6 +220,8 @@ def main(argv=None):
                        metavar="NODE:REFERENCE", help="gate node and its local ground; repeatable")
     which.add_argument("--hv-only", action="store_true",
                        help="only the sg13_hv figure, for a run with no gate and no sg13_lv device (the pad frame)")
+    parser.add_argument("--zap", type=time_value, default=0.0, metavar="TIME",
+                        help="when the tester fires, for a powered run (default 0); the gate's grace runs from here")
     args = parser.parse_args(argv)
 
     try:
@@ -218,7 +233,7 @@ def main(argv=None):
         voltages = Voltages(*read_raw(os.path.join(folder, RAW)))
         figures = {f"{family}_max_v": largest_terminal_voltage(voltages, devices[family]) for family in families}
         if args.gate:
-            figures["gate_max_v"] = largest_gate_voltage(voltages, args.gate)
+            figures["gate_max_v"] = largest_gate_voltage(voltages, args.gate, args.zap)
     except (PostError, OSError) as error:
         print(f"hbm_post: {error}", file=sys.stderr)
         return 1

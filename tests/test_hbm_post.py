@@ -183,6 +183,34 @@ def test_gate_ignores_first_10_ns_only(synthetic):
     assert values["gate_max_v"] == pytest.approx(4.2, abs=TOLERANCE)
 
 
+def zapped(folder, zap, *gates):
+    arguments = [arg for gate in gates for arg in ("--gate", gate)] + ["--zap", zap]
+    env = dict(os.environ, SIGNOFF_DIR=str(folder))
+    return subprocess.run([sys.executable, str(SCRIPT), *arguments], cwd=ROOT, env=env,
+                          capture_output=True, text=True, timeout=120)
+
+
+@pytest.mark.parametrize("zap", ["0.5n", "0.5ns", "500p", "5e-10"])
+def test_gate_grace_runs_from_the_zap(synthetic, zap):
+    # grace ends at 10.5 ns, where v(x.g) falls from 5 V at 9 ns towards 1 V at 11 ns: 2 V
+    values = figures(zapped(synthetic, zap, "x.g:x.vss_t"))
+    assert values["gate_max_v"] == pytest.approx(2.0, abs=TOLERANCE)
+    assert values["lv_max_v"] == pytest.approx(SYNTHETIC_LV, abs=TOLERANCE)
+    assert values["hv_max_v"] == pytest.approx(SYNTHETIC_HV, abs=TOLERANCE)
+
+
+def test_gate_after_the_zap_keeps_a_late_peak(synthetic):
+    waves = dict(WAVES, **{"v(x.g)": [0, 8.0, 5.0, 1.0, 4.2]})
+    write_raw(synthetic / "hbm.raw", waves)
+    values = figures(zapped(synthetic, "0.5n", "x.vss_t:x.g"))
+    assert values["gate_max_v"] == pytest.approx(4.2, abs=TOLERANCE)
+
+
+@pytest.mark.parametrize("zap", ["10.5n", "1u", "5x", "-1n", "", "n"])
+def test_zap_too_late_or_garbled_fails(synthetic, zap):
+    assert_fails(zapped(synthetic, zap, "x.g:x.vss_t"))
+
+
 def test_device_figures_keep_the_first_10_ns(synthetic):
     # XA's widest moment (2.5 V at 5 ns) lies inside the gate's grace time
     values = figures(run_post(synthetic, "x.g:x.vss_t"))
