@@ -24,7 +24,12 @@ repeat 9
   reset
   save v(vdd) @n.xclamp.xbig.nsg13_hv_nmos[ids]
   tran 1n $&stop
+  let ibig = 0
   let ibig = @n.xclamp.xbig.nsg13_hv_nmos[ids]
+  if length(ibig) < length(time)
+    echo "powerup: the big clamp device is not in the netlist"
+    quit 1
+  end
   meas tran peak max ibig
   if peak < 100u
     set slow = "$&ramp"
@@ -50,8 +55,18 @@ let stop = ramp + 6u
 reset
 save v(vdd) @n.xclamp.xbig.nsg13_hv_nmos[ids]
 tran 1n $&stop
+let ibig = 0
 let ibig = @n.xclamp.xbig.nsg13_hv_nmos[ids]
+if length(ibig) < length(time)
+  echo "powerup: the big clamp device is not in the netlist"
+  quit 1
+end
 meas tran fast_peak max ibig
+let ibig_end = ibig[length(ibig) - 1]
+if ibig_end > 1m
+  echo "powerup: the clamp still carries $&ibig_end A at the end of the faster ramp's run"
+  quit 1
+end
 meas tran fast_on_start when ibig = 1m rise=1
 meas tran fast_on_end when ibig = 1m fall=last
 meas tran fast_charge integ ibig from=0 to=$&stop
