@@ -12,7 +12,7 @@ PYTHON_EXE = $(error PYTHON_EXE must name a Python with the klayout module)
 endif
 export PATH := $(CURDIR)/$(PYTHON_ENV)/bin:$(PATH)
 
-.PHONY: setup sim test pytest signoff pending plots clean layout extracted crossings monte-carlo
+.PHONY: setup sim test pytest signoff pending plots clean layout extracted crossings monte-carlo powered-sweep
 
 # the kit's PCells are made one at a time
 .NOTPARALLEL:
@@ -63,6 +63,10 @@ crossings: setup
 # the model's Monte Carlo beside the transistors' mismatch samples at two corners, outside CI
 monte-carlo: setup extracted
 	$(PYTHON) scripts/monte_carlo.py
+
+# powered HBM PS and ND from 250 to 2000 V at slow_1p08V_105C, outside CI
+powered-sweep: setup extracted
+	$(PYTHON) scripts/powered_sweep.py
 
 # pytest, then every sign-off configuration, then the open items
 test: setup extracted
