@@ -183,8 +183,6 @@ def largest_terminal_voltage(voltages, terminals):
 def largest_gate_voltage(voltages, pairs, zap=0.0):
     """max over pairs of |v(node) - v(reference)| from 10 ns after the zap on, the value then interpolated."""
     t = voltages.time
-    if zap < t[0]:
-        raise PostError(f"the zap at {zap:.3g} s lies before the run starts at {t[0]:.3g} s")
     grace = zap + GATE_GRACE_S
     if t[-1] < grace:
         raise PostError(f"the run ends at {t[-1]:.3g} s, before {GATE_GRACE_S:.0e} s after the zap pass")

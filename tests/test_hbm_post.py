@@ -206,6 +206,14 @@ def test_gate_after_the_zap_keeps_a_late_peak(synthetic):
     assert values["gate_max_v"] == pytest.approx(4.2, abs=TOLERANCE)
 
 
+def test_run_starting_after_zero(synthetic):
+    # ngspice's first point of a uic run can lie at 0.1 fs, which is no later zap
+    waves = dict(WAVES, time=np.array([1e-16, 5e-9, 9e-9, 11e-9, 20e-9]))
+    write_raw(synthetic / "hbm.raw", waves)
+    values = figures(run_post(synthetic, "x.g:x.vss_t"))
+    assert values["gate_max_v"] == pytest.approx(SYNTHETIC_GATE, abs=TOLERANCE)
+
+
 @pytest.mark.parametrize("zap", ["10.5n", "1u", "5x", "-1n", "", "n"])
 def test_zap_too_late_or_garbled_fails(synthetic, zap):
     assert_fails(zapped(synthetic, zap, "x.g:x.vss_t"))
