@@ -18,16 +18,19 @@ Iph pad vss 10u
 Cpd pad vss 2p
 Cload out vss 2p
 
-* tester on PAD, charged through the operating point
+* tester on PAD, held charged by its charger until the relay closes
 Xzap pad 0 hbm_tester vzap={vesd}
+* A first guess at the charge keeps the operating point out of source stepping.
+.nodeset v(xzap.store)={vesd}
 Vground vss 0 0
-.ic v(xzap.store)={vesd}
+
+* the charge the tester must hold at the zap, for the check below
+Vtarget target 0 {vesd}
 
 .control
 set num_threads=1
 
-* The deck starts from its operating point, where the tester's own ic= does not act, so
-* the .ic above charges the storage capacitor, and the relay and the step guard move to 5 us.
+* The channel settles from its operating point, so the relay and the step guard move to 5 us.
 alter @v.xzap.vrelay[pwl] = [ 0 0 5u 0 5.00015u 1 ]
 alter @v.xzap.vtick[pulse] = [ 0 1 5u 10p 10p 10p 30p 167 ]
 save all @n.xdut.xclamp.xbig.nsg13_hv_nmos[ids]
@@ -59,6 +62,12 @@ meas tran rails_before find rails at=4.9u
 meas tran source_before find source at=4.9u
 meas tran out_early find output at=3.9u
 meas tran out_before find output at=4.9u
+meas tran store_before find v(xzap.store) at=4.9u
+meas tran target find v(target) at=4.9u
+if abs(store_before - target) > 0.01 * abs(target)
+  echo "hbm_powered_ps: the tester holds $&store_before V before the zap, against $&target V"
+  quit 1
+end
 if abs(rails_before - source_before) > 10m
   echo "hbm_powered_ps: VDD - VSS is $&rails_before V before the zap, against $&source_before V"
   quit 1

@@ -2,12 +2,16 @@
 
 .subckt hbm_tester PIN GND vzap=2000
 
-* storage capacitor, charged to vzap; the decks start with uic from an unpowered channel
+* storage capacitor, charged to vzap; the unpowered decks start with uic
 Cesd store GND 100p ic={vzap}
 
 * relay: conductance swept from 1 pS to 10 S over 0.15 ns
 Vrelay relay GND PWL(0 0 0.15n 1)
 Brelay store a I = v(store, a) * pow(10, 13 * v(relay) - 12)
+
+* charger: 1 S to vzap until the relay closes, so that a deck started from its operating
+* point finds the capacitor charged. An .ic there stalled the operating point at some corners.
+Bcharge store GND I = (v(store, GND) - vzap) * (1 - v(relay))
 
 * discharge network
 Cs a GND 1p
