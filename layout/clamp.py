@@ -49,6 +49,15 @@ PAIR = 2 * CAP_W + MIM_SPACE
 TIMER_SEGMENTS = 14
 TIMER_PITCH = 2.0
 
+# trigger: left edge of its devices; the hold resistor's segments; the y of RTG and RF under
+# the VSS bar; the gap between CTG and CT where K rises to CH; the N2 line
+TRIGGER_X = 55.0
+HOLD_SEGMENTS = 11
+HOLD_LENGTH = 26.2
+RES_Y = (88.0, 91.0)
+CAP_GAP_X = 41.6
+N2_X = 86.0 - 5.5
+
 counts = {}
 
 
@@ -169,11 +178,12 @@ for row in range(ROWS):
 # driver: third stage under the array
 # NMOS row sits one row pitch below the array and shares its bottom tie.
 driver_base = array_y - ROW_PITCH
-kit.place(top, kit.pcell(layout, "ptap1", w=f"{array_x + row_width + 0.3 - 57.3:.2f}u", l="0.78u"),
-          57.3, driver_base)
+kit.place(top, kit.pcell(layout, "ptap1", w=f"{array_x + row_width + 0.3 - 54.5:.2f}u", l="0.78u"),
+          54.5, driver_base)
 unit_y = driver_base + ACTIVE_Y
-xi3n_width, low_band, bg_band = mos_row(top, unit, array_x, unit_y, 8, 2, FINGER, NMOS, source_down=driver_base + 0.5)
+xi3n_width, low_band, bg_band = mos_row(top, unit, array_x, unit_y, 1, 2, FINGER, NMOS, source_down=driver_base + 0.5)
 kit.box(top, "Metal2", array_x + xi3n_width, low_band[0], array_x + row_width, low_band[1])
+# BG runs on along the row to the bleed resistor
 kit.box(top, "Metal2", spine_x, bg_band[0], array_x + 17.0, bg_band[1])
 for metal, cut in (("Metal3", "Via2"), ("Metal4", "Via3")):
     kit.box(top, metal, array_x, low_band[0], array_x + row_width, low_band[1])
@@ -195,8 +205,8 @@ kit.box(top, "Metal1", left_head - 0.1, bleed_y - 0.05, left_head + 0.4, bleed_y
 kit.box(top, "Via1", left_head + 0.05, bleed_y + 0.15, left_head + 0.05 + VIA, bleed_y + 0.15 + VIA)
 kit.box(top, "Metal1", bleed_x + 0.13, driver_base + 0.2, bleed_x + 0.43, bleed_y + 0.48)
 
-# n-well of the PMOS with its ntap ring
-well_x1, well_x2 = array_x - 18.0, array_x + 81.0
+# n-well of the PMOS with its ntap ring, reaching left over the trigger's PMOS
+well_x1, well_x2 = TRIGGER_X - 2.0, array_x + 81.0
 well_y1, well_y2 = 100.0, 116.0
 ring_h = kit.pcell(layout, "ntap1", w=f"{well_x2 - well_x1 + 1.0:.2f}u", l="1u")
 ring_v = kit.pcell(layout, "ntap1", w="1u", l=f"{well_y2 - well_y1 - 1.0:.2f}u")
@@ -210,7 +220,7 @@ for ring_x in (well_x1, well_x2):
     kit.box(top, "Metal1", ring_x + 0.08, well_y1 + 0.11, ring_x + 0.92, well_y2 + 0.89)
 kit.box(top, "NWell", well_x1 - 0.62, well_y1 - 0.62, well_x2 + 1.62, well_y2 + 1.62)
 kit.box(top, "ThickGateOx", well_x1 - 0.9, well_y1 - 0.9, well_x2 + 1.9, well_y2 + 1.9)
-kit.box(top, "ThickGateOx", 56.0, driver_base - 0.6, array_x + 15.0, array_y)
+kit.box(top, "ThickGateOx", 54.0, driver_base - 0.6, array_x + 15.0, array_y)
 
 # XI3P: two rows of 50 units with an ntap strip between them
 middle = kit.pcell(layout, "ntap1", w=f"{50 * 2 * PMOS[0] + 0.9:.2f}u", l="1u")
@@ -227,53 +237,126 @@ for row in range(2):
         cuts(top, cut, array_x + 0.1, source_band[0] + 0.05, array_x + width - 0.1, source_band[1] - 0.05,
              VIA, VIA_PITCH_ARRAY)
 
-# driver: first and second stage left of the spine
-xi1p = kit.pcell(layout, "pmosHV", w="8u", l="0.4u", ng="2")
-xi2p = kit.pcell(layout, "pmosHV", w="40u", l="0.4u", ng="4")
-xi1n = kit.pcell(layout, "nmosHV", w="40u", l="0.45u", ng="4")
-py = well_y1 + 1.8
-_, _, xi1p_drain = mos_row(top, xi1p, array_x - 15.5, py, 1, 2, 4.0, PMOS, source_down=py - 1.4)
-_, _, xi2p_drain = mos_row(top, xi2p, array_x - 12.0, py, 1, 4, 10.0, PMOS, source_down=py - 1.4)
-_, _, n1_band = mos_row(top, xi1n, array_x - 28.0, unit_y, 1, 4, 10.0, NMOS, source_down=driver_base + 0.5)
-xi2n_width, _, n2_band = mos_row(top, unit, array_x - 20.5, unit_y, 8, 2, FINGER, NMOS,
-                                 source_down=driver_base + 0.5)
-kit.box(top, "ThickGateOx", array_x - 28.9, unit_y + 5.0, array_x - 23.4, unit_y + 11.1)
-
-# VDD to the first two stages and the timer on Metal4
+# VDD to the timer on Metal4
 vdd_strap = xi3p_rows[0][1]
 kit.box(top, "Metal4", 2.0, vdd_strap[0], array_x, vdd_strap[1])
 via_m1_m4 = kit.pcell(layout, "via_stack", b_layer="Metal1", t_layer="Metal4", vn_columns=2, vn_rows=2)
-via_m2_m4 = kit.pcell(layout, "via_stack", b_layer="Metal2", t_layer="Metal4", vn_columns=2, vn_rows=2)
+via_m1_m5 = kit.pcell(layout, "via_stack", b_layer="Metal1", t_layer="Metal5", vn_columns=2, vn_rows=2)
 via_m2_m3 = kit.pcell(layout, "via_stack", b_layer="Metal2", t_layer="Metal3", vn_columns=1, vn_rows=1)
+via_m3_m4 = kit.pcell(layout, "via_stack", b_layer="Metal3", t_layer="Metal4", vn_columns=1, vn_rows=1)
 via_m1_m2 = kit.pcell(layout, "via_stack", b_layer="Metal1", t_layer="Metal2", vn_columns=1, vn_rows=1)
-for sx in (array_x - 15.5, array_x - 12.0 + 0.78 * 2):
-    kit.place(top, via_m2_m4, sx + 0.5, py + 0.95)
+via_m3_tm1 = kit.pcell(layout, "via_stack", b_layer="Metal3", t_layer="TopMetal1", vn_columns=2, vn_rows=2,
+                       vt1_columns=1, vt1_rows=1)
 
-# N2: XI2N and XI2P drains to every XI3 gate bar, on a Metal3 line
-n2_x = array_x - 5.5
-kit.box(top, "Metal3", n2_x - 0.3, py + 5.0, n2_x + 0.3, unit_y + FINGER + 0.6)
-kit.box(top, "Metal2", array_x - 20.5 + xi2n_width, n2_band[0], n2_x + 0.6, n2_band[1])
-kit.box(top, "Metal2", n2_x - 0.35, n2_band[0], n2_x + 0.35, unit_y + FINGER + 0.72)
-kit.place(top, via_m2_m3, n2_x, n2_band[0] + 0.6)
+
+def line(x, y1, y2):
+    """A Metal3 line up or down the trigger."""
+    kit.box(top, "Metal3", x - 0.3, min(y1, y2), x + 0.3, max(y1, y2))
+
+
+def gate_tap(x, gate_y):
+    """A gate bar's Metal1 up to Metal3 at x; gate_y is the top of the device's fingers."""
+    kit.box(top, "Via1", x - VIA / 2, gate_y + 0.32, x + VIA / 2, gate_y + 0.32 + VIA)
+    kit.box(top, "Metal2", x - 0.3, gate_y + 0.26, x + 0.3, gate_y + 0.6)
+    kit.place(top, via_m2_m3, x, gate_y + 0.43)
+
+
+def band_tap(x, band):
+    """A Metal2 band up to Metal3 at x."""
+    kit.place(top, via_m2_m3, x, (band[0] + band[1]) / 2)
+
+
+def head_tap(x, y, metal="Metal3"):
+    """A resistor head's Metal1 up to Metal2 or Metal3."""
+    kit.place(top, via_m1_m2, x, y)
+    kit.box(top, "Metal2", x - 0.3, y - 0.3, x + 0.3, y + 0.3)
+    if metal == "Metal3":
+        kit.place(top, via_m2_m3, x, y)
+
+
+# trigger: PMOS in two rows inside the well, NMOS in the driver row
+# Rows from the left: XDP, XSET, XTP (row 0, 5 um fingers); XI1P, XP2 (row 1, 4 um fingers);
+# XI1N, XN2A, XN2B (driver row). Each net then runs on one Metal3 line over its devices.
+xdp_cell = kit.pcell(layout, "pmosHV", w="40u", l="0.4u", ng="8")
+small_p = kit.pcell(layout, "pmosHV", w="4u", l="0.4u", ng="1")
+xn2_cell = kit.pcell(layout, "nmosHV", w="40u", l="0.45u", ng="8")
+xi1n_cell = kit.pcell(layout, "nmosHV", w="5u", l="0.45u", ng="1")
+row0 = well_y1 + 1.8
+row1 = well_y1 + 9.8
+x_dp, x_set, x_tp = TRIGGER_X, TRIGGER_X + 7.3, TRIGGER_X + 14.6
+x_i1p, x_p2 = TRIGGER_X, TRIGGER_X + 10.0
+x_i1n, x_n2a, x_n2b = TRIGGER_X, TRIGGER_X + 2.0, TRIGGER_X + 9.8
+_, _, hf_drain = mos_row(top, xdp_cell, x_dp, row0, 1, 8, FINGER, PMOS, source_down=row0 - 1.4)
+_, _, k_drain = mos_row(top, xdp_cell, x_set, row0, 1, 8, FINGER, PMOS, source_down=row0 - 1.4)
+_, _, tp_drain = mos_row(top, small_p, x_tp, row0, 1, 1, 4.0, PMOS, source_down=row0 - 1.4)
+_, _, n1_p_drain = mos_row(top, small_p, x_i1p, row1, 1, 1, 4.0, PMOS, source_down=row1 - 1.4)
+_, _, n2_p_drain = mos_row(top, small_p, x_p2, row1, 1, 1, 4.0, PMOS, source_down=row1 - 1.4)
+_, _, n1_n_drain = mos_row(top, xi1n_cell, x_i1n, unit_y, 1, 1, FINGER, NMOS, source_down=driver_base + 0.5)
+_, _, n2_n_drain = mos_row(top, xn2_cell, x_n2a, unit_y, 1, 8, FINGER, NMOS, source_down=driver_base + 0.5)
+_, _, _ = mos_row(top, xn2_cell, x_n2b, unit_y, 1, 8, FINGER, NMOS, source_down=driver_base + 0.5)
+
+# ntap strip under row 1 for its sources, abutting the ring
+left_middle = kit.pcell(layout, "ntap1", w=f"{x_p2 + 1.5 - (well_x1 + 1.0):.2f}u", l="1u")
+kit.place(top, left_middle, well_x1 + 1.0, well_y1 + 8.0)
+
+# XI1N and XN2A share HF on their gate bars; XN2A and XN2B share N2 on their drain bands
+kit.box(top, "Metal1", x_i1n + 0.3, unit_y + FINGER + 0.22, x_n2a + 0.5, unit_y + FINGER + 0.6)
+kit.box(top, "Metal2", x_n2a, n2_n_drain[0], N2_X + 0.3, n2_n_drain[1])
+
+# HF: XDP drain, XI1P gate (a Metal2 jog above row 1), XI1N and XN2A gates, RF
+hf_x = x_dp + 5.8
+band_tap(hf_x, hf_drain)
+gate_tap(hf_x, unit_y + FINGER)
+kit.box(top, "Via1", x_i1p + 0.45, row1 + 4.0 + 0.32, x_i1p + 0.45 + VIA, row1 + 4.0 + 0.32 + VIA)
+kit.box(top, "Metal2", x_i1p + 0.25, row1 + 4.26, x_i1p + 0.85, row1 + 5.3)
+kit.box(top, "Metal2", x_i1p + 0.25, row1 + 4.9, hf_x + 0.3, row1 + 5.3)
+kit.place(top, via_m2_m3, hf_x, row1 + 5.1)
+
+# N1: XI1P and XI1N drains, over to XSET's gate on Metal4 above the well
+n1_x, n1_gate_x, n1_jog = x_i1p + 0.7, x_set + 4.7, well_y2 + 0.5
+band_tap(n1_x, n1_p_drain)
+band_tap(n1_x, n1_n_drain)
+line(n1_x, (n1_p_drain[0] + n1_p_drain[1]) / 2, (n1_n_drain[0] + n1_n_drain[1]) / 2)
+gate_tap(n1_gate_x, row0 + FINGER)
+line(n1_gate_x, row0 + FINGER + 0.43, n1_jog)
+for x in (n1_x, n1_gate_x):
+    kit.place(top, via_m3_m4, x, n1_jog)
+kit.box(top, "Metal4", n1_x - 0.3, n1_jog - 0.3, n1_gate_x + 0.3, n1_jog + 0.3)
+
+# K: XSET drain, XP2 and XN2B gates, then RH and CH above the driver row
+k_x, k_y = x_set + 3.2, 129.5
+band_tap(k_x, k_drain)
+gate_tap(k_x, row1 + 4.0)
+gate_tap(k_x, unit_y + FINGER)
+line(k_x, (k_drain[0] + k_drain[1]) / 2, k_y)
+kit.place(top, via_m2_m3, k_x, k_y)
+
+# RC: XTP drain, from the timer and up to CT; XDP's gate taps the same Metal2 run below
+rc_x, rc_foot, rc_top = x_tp + 0.5, 100.4, 130.7
+band_tap(rc_x, tp_drain)
+line(rc_x, rc_foot, rc_top)
+kit.place(top, via_m2_m3, rc_x, rc_foot)
+kit.place(top, via_m3_tm1, rc_x, rc_top)
+
+# TG: XTP gate (its bar carried right), up and over to RTG and CTG on Metal4
+tg_x, tg_y = x_tp + 1.6, 132.0
+kit.box(top, "Metal1", x_tp + 0.3, row0 + 4.0 + 0.22, tg_x + 0.3, row0 + 4.0 + 0.6)
+gate_tap(tg_x, row0 + 4.0)
+line(tg_x, row0 + 4.0 + 0.43, tg_y)
+kit.place(top, via_m3_m4, tg_x, tg_y)
+
+# N2: XP2 and the NMOS drains to every XI3 gate bar, on a Metal3 line, and down to RTG
+n2_x = N2_X
+kit.box(top, "Metal2", x_p2, n2_p_drain[0], n2_x + 0.3, n2_p_drain[1])
+band_tap(n2_x, n2_p_drain)
+band_tap(n2_x, n2_n_drain)
+kit.box(top, "Metal2", n2_x - 0.35, n2_n_drain[0], n2_x + 0.35, unit_y + FINGER + 0.72)
+kit.box(top, "Metal3", n2_x - 0.3, RES_Y[0], n2_x + 0.3, unit_y + FINGER + 0.6)
 for gate_y in [row[0] for row in xi3p_rows] + [unit_y]:
     kit.box(top, "Metal1", n2_x - 0.35, gate_y + FINGER + 0.22, array_x + 0.5, gate_y + FINGER + 0.6)
     kit.place(top, via_m1_m2, n2_x, gate_y + FINGER + 0.41)
     kit.place(top, via_m2_m3, n2_x, gate_y + FINGER + 0.41)
     kit.box(top, "Metal2", n2_x - 0.35, gate_y + FINGER + 0.1, n2_x + 0.35, gate_y + FINGER + 0.72)
-kit.box(top, "Metal2", array_x - 12.0 + 3.42, xi2p_drain[0], n2_x + 0.6, xi2p_drain[1])
-kit.place(top, via_m2_m3, n2_x, xi2p_drain[0] + 1.0)
-
-# N1: XI1N and XI1P drains to the second stage gates
-n1_x = array_x - 22.5
-kit.box(top, "Metal3", n1_x - 0.3, xi1p_drain[0], n1_x + 0.3, unit_y + FINGER + 0.6)
-kit.box(top, "Metal2", n1_x - 0.35, xi1p_drain[0], array_x - 15.5, xi1p_drain[1])
-kit.place(top, via_m2_m3, n1_x, xi1p_drain[0] + 0.6)
-kit.box(top, "Metal2", array_x - 28.0 + 3.62, n1_band[0], n1_x + 0.35, n1_band[1])
-for gate_x, gate_y in ((array_x - 20.5, unit_y + FINGER), (array_x - 12.0, py + 10.0)):
-    kit.box(top, "Metal2", n1_x - 0.35, gate_y + 0.26, gate_x + 0.8, gate_y + 0.6)
-    kit.box(top, "Via1", gate_x + 0.45, gate_y + 0.32, gate_x + 0.45 + VIA, gate_y + 0.32 + VIA)
-kit.place(top, via_m2_m3, n1_x, py + 10.43)
-kit.place(top, via_m2_m3, n1_x, unit_y + FINGER + 0.43)
 
 # timer: segments joined alternately at top and bottom
 segment = kit.pcell(layout, "rppd", w="0.5u", l=f"{385 / TIMER_SEGMENTS:.2f}u")
@@ -288,23 +371,57 @@ for index in range(TIMER_SEGMENTS - 1):
     else:
         kit.box(top, "Metal1", x1 + 0.02, timer_y - 0.43, x1 + TIMER_PITCH + 0.48, timer_y - 0.13)
 
-# VDD end drops from Metal4, the RC end runs right on Metal2
+# VDD end drops from Metal4, the RC end runs right on Metal2 to the trigger
 kit.box(top, "Metal1", timer_x - 0.1, 99.5, timer_x + 0.6, timer_y - 0.13)
 kit.place(top, via_m1_m4, timer_x + 0.25, 99.9)
 kit.box(top, "Metal4", timer_x - 0.1, 99.5, timer_x + 0.6, vdd_strap[1])
 rc_end = timer_x + (TIMER_SEGMENTS - 1) * TIMER_PITCH
-rc_x = array_x - 31.0
 kit.box(top, "Metal1", rc_end + 0.02, timer_y - 0.9, rc_end + 0.48, timer_y - 0.13)
 kit.place(top, via_m1_m2, rc_end + 0.25, timer_y - 0.6)
 kit.box(top, "Metal2", rc_end - 0.1, timer_y - 0.91, rc_x + 0.35, timer_y - 0.29)
-kit.place(top, via_m2_m3, rc_x, timer_y - 0.6)
-kit.box(top, "Metal3", rc_x - 0.3, timer_y - 0.9, rc_x + 0.3, 132.0)
+kit.place(top, via_m2_m3, x_dp + 2.5, rc_foot)
+line(x_dp + 2.5, rc_foot, row0 + FINGER + 0.43)
+gate_tap(x_dp + 2.5, row0 + FINGER)
 
-# RC to both first-stage gates
-for gate_x, gate_y in ((array_x - 28.0, unit_y + 10.0), (array_x - 15.5, py + 4.0)):
-    kit.box(top, "Metal2", rc_x - 0.35, gate_y + 0.26, gate_x + 0.8, gate_y + 0.6)
-    kit.box(top, "Via1", gate_x + 0.45, gate_y + 0.32, gate_x + 0.45 + VIA, gate_y + 0.32 + VIA)
-    kit.place(top, via_m2_m3, rc_x, gate_y + 0.43)
+# hold resistor: segments beside the timer, VSS at the first foot and K at the last head
+hold = kit.pcell(layout, "rppd", w="0.5u", l=f"{HOLD_LENGTH}u")
+hold_x = timer_x + TIMER_SEGMENTS * TIMER_PITCH
+hold_length = HOLD_LENGTH
+for index in range(HOLD_SEGMENTS):
+    kit.place(top, hold, hold_x + index * TIMER_PITCH, timer_y)
+for index in range(HOLD_SEGMENTS - 1):
+    x1 = hold_x + index * TIMER_PITCH
+    if index % 2 == 0:
+        kit.box(top, "Metal1", x1 + 0.02, timer_y + hold_length + 0.13, x1 + TIMER_PITCH + 0.48,
+                timer_y + hold_length + 0.43)
+    else:
+        kit.box(top, "Metal1", x1 + 0.02, timer_y - 0.43, x1 + TIMER_PITCH + 0.48, timer_y - 0.13)
+kit.box(top, "Metal1", hold_x + 0.02, RES_Y[1] + 3.0, hold_x + 0.48, timer_y - 0.13)
+kit.place(top, via_m1_m5, hold_x + 0.25, RES_Y[1] + 3.5)
+hold_end = hold_x + (HOLD_SEGMENTS - 1) * TIMER_PITCH
+kit.box(top, "Metal1", hold_end + 0.02, timer_y + hold_length + 0.13, hold_end + 0.48, k_y + 0.3)
+kit.place(top, via_m1_m2, hold_end + 0.25, k_y)
+kit.box(top, "Metal2", CAP_GAP_X - 0.3, k_y - 0.3, k_x + 0.3, k_y + 0.3)
+kit.place(top, via_m2_m3, CAP_GAP_X, k_y)
+kit.place(top, via_m3_tm1, CAP_GAP_X, k_y)
+
+# RF and RTG turned along the row under the VSS bar's Metal5
+for name, x_right, y in (("RF", 52.0, RES_Y[1]), ("RTG", 48.0, RES_Y[0])):
+    resistor = kit.pcell(layout, "rhigh", w="0.5u", l="34u")
+    top.insert(db.CellInstArray(resistor.cell_index(), db.Trans(1, False, round(x_right * 1000), round(y * 1000))))
+rf_hf, rf_vss = (52.25, RES_Y[1] + 0.25), (17.75, RES_Y[1] + 0.25)
+rtg_n2, rtg_tg = (48.25, RES_Y[0] + 0.25), (13.75, RES_Y[0] + 0.25)
+head_tap(*rf_hf)
+kit.box(top, "Metal3", rf_hf[0] - 0.3, rf_hf[1] - 0.3, hf_x + 0.3, rf_hf[1] + 0.3)
+line(hf_x, rf_hf[1], unit_y + FINGER + 0.43)
+kit.place(top, via_m1_m5, *rf_vss)
+head_tap(*rtg_n2, metal="Metal2")
+kit.box(top, "Metal2", rtg_n2[0] - 0.3, rtg_n2[1] - 0.3, n2_x + 0.3, rtg_n2[1] + 0.3)
+kit.place(top, via_m2_m3, n2_x, rtg_n2[1])
+head_tap(*rtg_tg)
+line(rtg_tg[0], rtg_tg[1], tg_y)
+kit.box(top, "Metal4", rtg_tg[0] - 0.3, tg_y - 0.3, tg_x + 0.3, tg_y + 0.3)
+kit.place(top, via_m3_tm1, rtg_tg[0], tg_y)
 
 # Metal5, TopMetal1 and TopMetal2 stripes, VDD and VSS in turn
 stripe_space = snap((row_width - STRIPES * STRIPE) / (STRIPES - 1))
@@ -340,9 +457,9 @@ kit.box(top, "Metal5", 0.4, vss_bar[0], columns[2] + PAIR + 0.6, vss_bar[1])
 
 # MIM capacitors, each as two halves
 half = kit.pcell(layout, "cmim", w=f"{CAP_W}u", l=f"{CAP_L}u")
-slots = {"CD1": (0, 2), "CD2": (1, 2), "CD3": (2, 2), "CT": (0, 1), "CD5": (2, 1),
+slots = {"CD1": (0, 2), "CD2": (1, 2), "CD3": (2, 2), "CD5": (2, 1),
          "CD4": (0, 0), "CK": (1, 0), "CD6": (2, 0)}
-origin = {}
+origin = {"CT": (columns[0], cap_rows[1])}
 for name, (column, row) in slots.items():
     x, y = columns[column], cap_rows[row]
     origin[name] = (x, y)
@@ -363,7 +480,7 @@ def bridge(metal, first, second):
         kit.box(top, metal, x1 + 30, low + CAP_L - 10, x1 + 50, high + 10)
 
 
-# top plates on VDD, bottom plates on VSS; CT's top plate is RC and CK's bottom plate is BG
+# top plates on VDD, bottom plates on VSS; the trigger's slot and CK's bottom plate (BG) apart
 for first, second in (("CD1", "CD2"), ("CD2", "CD3"), ("CD3", "CD5"), ("CD5", "CD6"), ("CD6", "CK"), ("CK", "CD4")):
     bridge("TopMetal1", first, second)
 for first, second in (("CD1", "CD2"), ("CD2", "CD3"), ("CD1", "CT"), ("CD3", "CD5"), ("CD5", "CD6")):
@@ -376,13 +493,16 @@ for name in ("CD4", "CD6"):
     x, y = origin[name]
     kit.box(top, "Metal5", x + 30, y + CAP_L - 10, x + 50, vss_bar[1])
 
-# RC from the timer up to CT's top plate
-via_m3_tm1 = kit.pcell(layout, "via_stack", b_layer="Metal3", t_layer="TopMetal1", vn_columns=2, vn_rows=2,
-                       vt1_columns=1, vt1_rows=1)
+# the trigger's slot: CTG and CT side by side, CH across the top, K rising between CTG and CT
 x, y = origin["CT"]
-kit.place(top, via_m3_tm1, rc_x, 130.0)
-kit.box(top, "Metal3", rc_x - 0.3, 129.0, rc_x + 0.3, 131.0)
-kit.box(top, "TopMetal1", rc_x - 1.0, 129.0, rc_x + 1.0, y + 10.0)
+quarter = kit.pcell(layout, "cmim", w="37u", l="40.5u")
+kit.place(top, quarter, x, y)
+kit.place(top, quarter, x + 45.2, y)
+kit.place(top, kit.pcell(layout, "cmim", w="82.2u", l="40.5u"), x, y + 42.5)
+kit.box(top, "Metal5", x - 0.6, y - 0.6, x + 82.8, y + 83.6)
+kit.box(top, "TopMetal1", rtg_tg[0] - 1.0, tg_y - 0.5, rtg_tg[0] + 1.0, y + 10.0)
+kit.box(top, "TopMetal1", CAP_GAP_X - 1.0, k_y - 0.5, CAP_GAP_X + 1.0, y + 52.5)
+kit.box(top, "TopMetal1", rc_x - 1.0, rc_top - 0.5, rc_x + 1.0, y + 10.0)
 
 # BG from CK's bottom plate to the foot of the spine
 via_m3_m5 = kit.pcell(layout, "via_stack", b_layer="Metal3", t_layer="Metal5", vn_columns=4, vn_rows=4)
