@@ -10,7 +10,8 @@ XCFLT REFF VSS cap_cmim w=81.6u l=81.6u
 * feedback
 * RF 19.9 kOhm at typical, 22.2 and 17.7 kOhm at the corners
 XRF OUT SUM VSS rppd w=1u l=77.2u
-* CF 0.74 pF, bottom plate on OUT to keep SUM light. With the bond pad's 202 fF and
-* the grown D1p at SUM, 0.70 pF let mismatch samples peak past 1 dB at ss, 1.08 V, -40 C, bcs.
+* CF 0.74 pF, bottom plate on OUT to keep SUM light. At ss, 1.08 V, -40 C, bcs, 30 mismatch
+* samples peak at most 0.63 dB with 0.74 pF and 0.90 dB with 0.70 pF (bond pad at 147 fF);
+* the bandwidth row keeps 23% of margin at 0.74 pF, so the peaking margin is kept instead.
 XCF SUM OUT cap_cmim w=22.2u l=22.2u
 .ends tia

@@ -35,6 +35,9 @@ Rbody a b 10k
 .subckt rsil a b body w=1u l=1u b=0
 Rbody a b 10k
 .ends
+.subckt rhigh a b body w=1u l=1u b=0
+Rbody a b 10k
+.ends
 .subckt cap_cmim a b w=1u l=1u
 Cplate a b 1p
 .ends
