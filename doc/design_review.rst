@@ -18,13 +18,13 @@ The plan was reviewed before any circuit was drawn, by working concrete cases th
      - blocker
      - CF is a cap_cmim of 0.74 pF (0.70 pF until case C6), and omega_0 squared is omega_u / (RF (C_T + CF)).
      - ac.peaking_db and loop.pm_deg at fast_1p32V_m40C, ac.bw_mhz at slow_1p08V_105C
-     - Met: 0.14 dB of peaking at fast_1p32V_m40C, 54.8 deg of phase margin worst over the corners and both photocurrents, and 12.27 MHz worst (slow_1p08V_m40C; 12.31 MHz at slow_1p08V_105C). On the schematic 0.009 dB, 56.95 deg and 12.26 MHz
+     - Met: 0.12 dB of peaking at fast_1p32V_m40C, 55.0 deg of phase margin worst over the corners and both photocurrents (slow_1p08V_105C), and 12.29 MHz worst (slow_1p08V_m40C; 12.32 MHz at slow_1p08V_105C), from ``signoff sim`` of ac and loop with the bond pad at 147 fF. The schematic figures were not rerun after that change
    * - R2
      - A second pole at only 3 f_0 costs about 20 deg: 37 deg of margin at typical and 2.5 dB of peaking at fast.
      - major
      - Second pole at 2 f_u or more (gm2 about 4 mS at 450 uA, Cc 2.06 pF). The OTA block run at typical gives f_u 96 MHz and an effective second pole of 214 MHz.
      - loop.pm_deg at 0 and 20 uA, every corner
-     - Met: 54.8 deg or more at every corner and both photocurrents (56.95 deg on the schematic)
+     - Met: 55.0 deg or more at every corner and both photocurrents (``signoff sim signoff/faiwick.toml loop``)
    * - R3
      - RF window nearly used up: 20.0 kOhm becomes 22.33 kOhm at slow_1p08V_105C against 22.4 kOhm.
      - major
@@ -48,7 +48,7 @@ The plan was reviewed before any circuit was drawn, by working concrete cases th
      - major
      - A rail decoupler in the clamp block, budgeted as charge (0.2 nC with the rail at 3.6 V or less). It needs at least 56 pF, so it is 60 pF, and a 10 pF kick capacitor lifts the big gate on the zap edge.
      - hbm_ps, hbm_nd and hbm_ptp lv_max_v at every corner, 10 ps step over the first 5 ns
-     - Met: lv 2.97 V (PS), 3.18 V (ND) and 2.96 V (PTP) worst, at slow_1p08V_105C with the drawn paths in
+     - Met: lv 2.97 V (PS), 2.95 V (ND) and 2.96 V (PTP) worst, at slow_1p08V_105C with the drawn paths in. The powered rows of case S1 add the same figure for a zap on a working part: 2.85 V (PS) and 2.84 V (ND) at fast_1p32V_m40C
    * - R7
      - The 0.5 Ohm pad line and rail buses, placed between tester and pins, move no figure.
      - major
@@ -66,13 +66,13 @@ The plan was reviewed before any circuit was drawn, by working concrete cases th
      - major
      - RF and CF return to SUM, the pad side of RS. RS is 1.5 kOhm of rsil and meets only the gate.
      - loop.pm_deg, hbm_ps gate_max_v
-     - Met: 54.8 deg worst, gate 3.13 V in PS
+     - Met: 55.0 deg worst, gate 3.13 V in PS
    * - C1
      - The ramp row runs slow passives only with ss transistors. With a slow timer (0.33 V of lag) and fast, hot transistors the big gate lifts to about 0.5 V, where 3 to 4 mm of NMOS passes more than 100 uA.
      - major
-     - Every driver stage leans towards its idle state and a 12 kOhm bleed holds the big gate. The case is a row of its own at ff, 105 C, 1.32 V with wcs resistors and capacitors.
+     - First, every driver stage leaned towards its idle state, which case S1 showed to be wrong for a powered part. The trigger now compares VDD with a 0.5 us reference, which lags a 10 us ramp by only 0.07 V, against a threshold of 0.4 V or more, and a 12 kOhm bleed holds the big gate. The case is a row of its own at ff, 105 C, 1.32 V with wcs resistors and capacitors.
      - ramp.clamp_peak_ua in signoff/crossings.toml
-     - Met: 6.18 uA on the extracted clamp with its 6.7 mm device (``signoff sim signoff/crossings.toml ramp``), an upper bound from the whole clamp current. When the device was 5.6 mm, a probe of the big device in a scratch deck read 0.36 uA, with the big gate lifted by 75 mV at most
+     - Met: 4.44 uA on the extracted clamp with the new trigger (``signoff run signoff/crossings.toml``), an upper bound from the whole clamp current; 3.65 uA worst at the four corners (``signoff sim signoff/faiwick.toml ramp``)
 
 The plan's remark that the -3 dB point never passes 1/(2 pi RF CF) does not hold near critical damping: at slow_1p08V_105C that frequency is about 9.7 MHz with CF at 0.74 pF, while the channel reaches 12.3 MHz. CF is therefore set by peaking and phase margin (case C6), not by that bound.
 
@@ -114,13 +114,13 @@ The plan's Layout, Model and Planted faults sections got the same kind of readin
      - major
      - The planted layout fault leaves out every D1n tie, ring and strips, as one block of layout/pad_primary.py.
      - three [[fault]] entries in signoff/pad_primary.toml: drc, lvs and our own LU.b row
-     - Met: the kit's LU.b flags 100 places, LVS finds the D1n body on an untied substrate, and our script prints lub_worst_um = inf because no tie is left at all, which fails its row
+     - Met: the kit's LU.b flags 100 places, LVS finds the D1n body on an untied substrate, and our script now prints a finite figure when no tie is left (case S4), so the LU.b row fails by its value, a margin of -123.76 um
    * - L5
      - The strap budget ignored contacts and vias. 1400 drain contacts alone give 16 mOhm.
      - minor
      - Each layout script counts every contact and via from its drawn cuts at Magic's worst values (22 Ohm a contact, 20 Ohm a via) beside the straps' squares, and a test holds each HBM loop to 0.7 Ohm.
      - layout/*.py printed paths, tests/test_path_resistance.py, and HBM PS and ND with the paths added
-     - Met, and taken further by H1 and P1: the paths now stand in series in every ESD row. PAD to VDD_P 0.2025 Ohm, VSS_P to PAD 0.1987 Ohm, the clamp 0.0560 and 0.0629 Ohm, and with the frame's feed and straps the PTP loop is 0.667 Ohm at 27 C
+     - Met, and taken further by H1 and P1: the paths now stand in series in every ESD row. PAD to VDD_P 0.2025 Ohm, VSS_P to PAD 0.1987 Ohm, the clamp 0.0558 and 0.0624 Ohm, and with the frame's feed and straps the PTP loop is 0.672 Ohm at 27 C, each measured on the drawn shapes (case S4)
    * - C2
      - The clamp's own row (2.5 V across the rails at 1.33 A) read 2.51 V at slow_1p08V_105C with 5 mm of big device.
      - major
@@ -132,13 +132,13 @@ The plan's Layout, Model and Planted faults sections got the same kind of readin
      - major
      - PAD and rail stripes share only Metal2 and Metal3 with a 1.5 um gap, and only the rail spines use the top metals. Each path is allowed 0.2 Ohm, which the 0.7 Ohm loop still covers.
      - padcap.cpad_ff and noise.in_rms_na on the extracted core, the path test
-     - Met as far as it goes: the channel reads 1419 fF at typical with D1p at 1100 um and the double rings, noise 6.62 nA worst. The pad capacitance row stays open (R5)
+     - Met as far as it goes: the channel reads 1419 fF at typical with D1p at 1100 um and the double rings, noise 6.57 nA worst. The pad capacitance row stays open (R5)
    * - C4
      - The kit's DRC deck builds its wide-metal rule (Mn.e) as a shielded separation against the wide part of the same layer, and on a scratch layout of two Metal2 lines 0.8 um wide and 10 um long at 0.22 um it reported nothing, while it did report M3.b on the same file.
      - minor
      - Our own rule script measures Mn.e with shielding off, and each drawn cell has rows on its margins.
      - rules.mne_margin_um and the other margins in the four cell configurations, tests/test_rule_check.py
-     - Met: worst Mn.e margin 0.02 um (clamp), worst LU.b distance 10.5 um (clamp)
+     - Met: worst Mn.e margin 0.06 um (clamp and frame), worst M1.e margin 0.02 um (pad cells and frame), worst LU.b distance 5.8 um (pad_primary and the frame), each from ``signoff run`` of the cell's configuration
 
 Drawn metal, the pad frame, the rings and the Monte Carlo
 ---------------------------------------------------------
@@ -160,25 +160,25 @@ The drawn core was measured against the plan: its layout, extraction and dischar
      - major
      - ``make layout`` writes circuits/discharge_paths.sp from the cells' path figures: one resistor a path element at 27 C with its metal's temperature coefficient. pad_network.sp carries the feed and both D1 paths, faiwick.sp the frame's straps and the clamp's two sides, the PTP deck its second pad's straps, and the cell benches their own cell's path. D1p grew to 1100 um, the clamp's big device to 6.7 mm.
      - d1_drop in signoff/pad_primary.toml, clamp_hold in signoff/clamp.toml, every HBM row of signoff/faiwick.toml and signoff/schematic.toml, tests/test_discharge_paths.py (the committed file equals what ``make layout`` writes)
-     - Met at every corner: D1p 4.90 V and D1n 4.95 V, the clamp 2.38 V (worst corner slow_1p08V_105C). HBM at 2000 V: hv 6.94 V (PS), 7.01 V (ND), 7.00 V (PTP); gate 3.13 V; lv 3.18 V (ND)
+     - Met at every corner: D1p 4.90 V and D1n 4.95 V, the clamp 2.38 V (worst corner slow_1p08V_105C). HBM at 2000 V: hv 6.95 V (PS), 7.01 V (ND), 7.00 V (PTP); gate 3.13 V; lv 2.97 V (PS)
    * - H2
      - The bond pad, its feed and the straps between pad_primary and the clamp were not drawn, and faiwick.sp joined the rails at 0 Ohm.
      - major
      - layout/pad_frame.py draws the kit's bond pad, pad_primary turned on its side with its PAD strap fed at its middle, and the clamp, with the feed and both straps on the top metals. circuits/pad_frame.sp is their parent.
      - signoff/pad_frame.toml: DRC, LVS, extraction through our merge script, the frame's HBM row and the rule rows
-     - Met: SIGNOFF PASS. Feed 0.0400 Ohm, VDD strap 0.0288 Ohm, VSS strap 0.0381 Ohm at 27 C. The bond pad with its feed adds 209 fF at PAD beyond pad_primary's wiring (``make extracted``), 152 fF of it the pad alone (a scratch extraction of the pad by itself); faiwick.sp carries it as Cw_pad (202 fF), outside the locked pad capacitance
+     - Met: SIGNOFF PASS. Feed 0.0424 Ohm, VDD strap 0.0296 Ohm, VSS strap 0.0384 Ohm at 27 C, measured on the drawn shapes. With the kit's default bond pad stack (case S3) the bond pad and its feed add 147 fF at PAD beyond pad_primary's wiring (``make extracted``); faiwick.sp carries it as Cw_pad (147 fF), outside the locked pad capacitance
    * - H3
      - One guard ring on the devices tied to the pad, with open diffusion corners, and LU.a not measured.
      - major
      - D1n and D2n in a p+ ring on their substrate net inside an n-well ring on their cell's VDD net; D1p and D2p with an n+ ring in their well and a p+ ring on the substrate net outside it; ring diffusion closed at the corners with plain Activ. scripts/rule_check.py measures LU.a.
      - the kit's DRC and LVS in the pad cells' and the frame's configurations, the LU.a and LU.b rows, tests/test_rule_check.py (known answer, a violation found, garbled input fails)
-     - Met: DRC and LVS clean, worst LU.a distance 18.1 um (D1p, in pad_primary and the frame) against 20 um, worst LU.b distance 10.5 um (clamp). The rings add 8 fF of PAD wiring to pad_primary
+     - Met: DRC and LVS clean, worst LU.a distance 18.1 um (D1p, in pad_primary and the frame) against 20 um, worst LU.b distance 5.8 um (pad_primary and the frame). The rings add 8 fF of PAD wiring to pad_primary
    * - H4
      - The model's Monte Carlo drew process spread on top of a corner: bandwidth sigma 6.2 times that of the transistors at slow_1p08V_m40C.
      - major
      - The model bench runs 40 seeded mismatch samples of its block runs (the OTA's open loop with its bias fitted sample by sample, RF and CF on their mismatch sections, the offset), fits their mean and covariance, and draws 200 samples from it, with no process spread on top.
      - ``make monte-carlo`` at slow_1p08V_m40C and ss_1p08V_m40C_bcs (doc/monte_carlo.csv), model_yield in signoff/faiwick.toml, and at ss_1p08V_m40C_bcs in signoff/crossings.toml; tests/test_model.py (a draw gives back its covariance), tests/test_monte_carlo.py
-     - Met. Model beside 40 transistor samples, ``make monte-carlo``: bandwidth 12.08 +- 0.050 MHz against 12.25 +- 0.052 MHz at slow_1p08V_m40C (sigma ratio 0.97), 17.80 +- 0.123 against 18.11 +- 0.137 MHz at ss_1p08V_m40C_bcs; peaking 0.48 +- 0.089 dB (max 0.77) against 0.44 +- 0.096 dB (max 0.72) there; offset 0.51 +- 0.76 against 0.56 +- 0.69 mV. 200 of 200 model samples pass at every corner and at both Monte Carlo corners
+     - Met. Model beside 100 transistor samples on seeds it was not fitted to (case S6), ``make monte-carlo``: bandwidth 12.09 +- 0.042 MHz against 12.27 +- 0.038 MHz at slow_1p08V_m40C (sigma ratio 1.11), 17.84 +- 0.109 against 18.17 +- 0.097 MHz at ss_1p08V_m40C_bcs (1.11). 200 of 200 model samples pass at both Monte Carlo corners
    * - H5
      - No current-density budget for the discharge path; a D1 unit's 0.29 um Metal1 drain finger carried 46 mA/um.
      - minor
@@ -195,20 +195,20 @@ The drawn core was measured against the plan: its layout, extraction and dischar
      - The datasheet gave no supply ramp, and an RC clamp with a 2 us timer fires on a fast one.
      - minor
      - benches/powerup.sp bisects the ramp time from 0 to 1.32 V (nine runs between 10 ns and 10 us, off when the big device carries less than 100 uA), then runs a ramp ten times faster from a 0.5 Ohm source. The datasheet's operating conditions give the result.
-     - ``signoff sim signoff/faiwick.toml powerup --schematic`` at typ_1p20V_27C and at fast_1p32V_105C_wcs in signoff/crossings.toml, outside CI's rows
-     - Run on the schematic: the clamp stays off for ramps of 4.16 us or longer at typical and 9.47 us or longer at ff, 105 C, wcs. Ten times faster, it draws 307 mA at peak for 1.34 us (0.37 uC) at typical, and 331 mA for 1.59 us (0.39 uC) at ff, with VDD held near 1.16 V meanwhile
+     - ``signoff sim signoff/faiwick.toml powerup`` at typ_1p20V_27C and at fast_1p32V_105C_wcs in signoff/crossings.toml, outside CI's rows
+     - Run on the extracted clamp with the new trigger: it stays off for ramps of 0.62 us or longer at typical and 1.53 us or longer at ff, 105 C, wcs. Ten times faster it fires and lets go: 226 mA at peak for 1.13 us (0.24 uC) at typical with VDD no lower than 1.087 V, and 330 mA for 1.14 us (0.35 uC) at ff with VDD no lower than 1.155 V. The power-up rows of case Q1 now hold the clamp's release in CI
    * - P1
      - The metal budget did not add up once the frame's metal was counted.
      - blocker
      - The specification's HBM rows and the frame's HBM row are the gates, the cell rows hold their share with their own metal in series, D1p and the clamp grew, and the PTP loop is summed from the generated file.
      - test_drawn_discharge_loop in tests/test_path_resistance.py; the rows of H1
-     - Met: the PTP loop is 0.667 Ohm at 27 C against 0.7 Ohm. The clamp's bars are counted once (failure note "Clamp bars counted twice in the loop")
+     - Met: the PTP loop is 0.672 Ohm at 27 C against 0.7 Ohm. The clamp's bars are counted once (failure note "Clamp bars counted twice in the loop")
    * - P2
      - A forced-current frame row of 7.5 V could not pass, since the D1 and clamp rows already use all of it.
      - major
      - The frame's row is HBM PS at 2000 V on the frame alone, hv at most 8.0 V. The frame is one flat netlist, so scripts/frame_hbm.py gives each child its own side of the drawn paths before it runs the deck.
      - hbm_frame in signoff/pad_frame.toml, tests/test_frame_hbm.py
-     - Met: 6.97 V at slow_1p08V_105C (5.62 to 6.97 V over the three corners)
+     - Met: 6.95 V at slow_1p08V_105C (``signoff run signoff/pad_frame.toml``)
    * - P3
      - The PTP deck builds its second pad without faiwick.sp, so elements only there would never reach it.
      - major
@@ -238,4 +238,92 @@ The drawn core was measured against the plan: its layout, extraction and dischar
      - major
      - CF went to 0.74 pF (cap_cmim 22.2 um square). It costs bandwidth at the slow corners, which still has 2.3 MHz of room.
      - the ac peaking row with 30 mismatch samples at ss_1p08V_m40C_bcs in signoff/crossings.toml; ``make monte-carlo``
-     - Met: the 30 samples of the crossing row peak at 0.717 dB at most (``signoff sim signoff/crossings.toml ac``), and the 40 of ``make monte-carlo`` at 0.72 dB; bandwidth 12.27 MHz worst over the four corners
+     - Met: with the bond pad now at 147 fF (case S3), the 30 samples of the crossing row peak at 0.630 dB at most (``signoff run signoff/crossings.toml``), and the 100 unfitted samples of ``make monte-carlo`` at 0.584 dB; bandwidth 12.29 MHz worst over the four corners
+
+The clamp in every state of the supply, and the frame's review
+--------------------------------------------------------------
+
+The drawn frame was measured on a clean clone, and a zap on a powered part was tried for the first time (S1 to S7). The plan for the clamp's supply states was then read by hand arithmetic (Q1 to Q5). Figures are from ``signoff sim`` of each bench over the four corners on the extracted core (the bias from its schematic) and from ``signoff run`` of the configuration named, unless the entry says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 25 20 14
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - result now
+   * - S1
+     - On a working part the timer node sits at VDD, so the leaning first inverter fired near VDD 5.7 V and let go near 2 V: at 2000 V PS, typical, the big gate rose 14 times, the clamp let go 164 ns in with about 0.5 A flowing, and gate, lv and hv read 6.87, 6.43 and 10.24 V. At 500 V it did not fire at all at typical and fast.
+     - major
+     - A new trigger: a detector PMOS that sees VDD against a 0.5 us reference (one hv threshold, 0.4 to 0.7 V), a hold node that the detector charges within a nanosecond and that decays through 150 kOhm and 5 pF on its own, a second stage that either input pulls down, and a tracker that ties the reference to VDD while the clamp holds, through a gate that lags by 0.25 us. No path recharges the hold node, so the clamp cannot latch. Drawn in layout/clamp.py.
+     - hbm_powered_ps and hbm_powered_nd in signoff/faiwick.toml at 500, 1000 and 2000 V; clamp.toml; the five unpowered rows in faiwick.toml and schematic.toml
+     - Met at every corner and voltage: PS gate 3.03 V, lv 2.85 V, hv 6.84 V; ND gate 0.94 V, lv 2.84 V, hv 6.91 V; the big gate rises once and falls once in all 24 runs; the big device is under 10 uA within 2.75 us and OUT within 4 mV within 5.44 us (PS) and 4.22 us (ND). Clamp row 2.38 V; unpowered hv 6.95 V (PS), 7.01 V (ND), 7.00 V (PTP)
+   * - S2
+     - TopMetal2 plates of the frame had 2.5 to 3.6% of slits against the kit's 6% (Slt.i), a rule that signoff runs only on a finished tile.
+     - major
+     - Slits of 5 um at 13 um on every plate that holds a 30 um square, clear of MIM and TopVia2. scripts/rule_check.py measures every TopMetal2 plate wider than 35 um itself, with the bond pad's passivation opening exempt and listed, and each drawn cell has a row of at least 6%.
+     - top_metal2_slit_density in the five cell configurations; tests/test_rule_check.py (an unslit 40 by 40 um plate must fail)
+     - Met: the frame's plates read 9.86% (VSS), 9.86% (VDD) and 10.60% (PAD feed, opening exempt); the other cells have no such plate and print so, with 100%. Run alone on the new frame, the kit's density deck reports no Slt.i
+   * - S3
+     - The bond pad was drawn down to Metal1, which adds about 58 fF at PAD for nothing.
+     - minor
+     - The kit's default bondpad stack; Cw_pad from the ``make extracted`` that follows; CF revisited.
+     - padcap, ``make extracted``, the peaking crossing with 30 samples and the bandwidth row
+     - Done: the pad and its feed now add 147 fF (was 209 fF) and Cw_pad is 147 fF. CF stays at 0.74 pF: it gives 0.630 dB at the crossing and 12.29 MHz worst, where 0.70 pF gives 0.898 dB and 12.83 MHz, so 0.70 pF would trade the larger peaking margin for bandwidth that has 23% to spare
+   * - S4
+     - The path figures came from the scripts' constants, so a drawing that departed from them moved no row; the no-ties fault counted as caught only because its runs printed no value.
+     - major
+     - scripts/path_measure.py reads each strap's drawn width and length and each landing's cut count back from the written GDS; the scripts' constants are only the intent. scripts/rule_check.py prints a finite distance when a cell has no tie.
+     - tests/test_path_measure.py (a narrowed strap raises its figure), the drift test of circuits/discharge_paths.sp, the faults in signoff/pad_primary.toml
+     - Met: pad_primary reads back its old figures exactly; the clamp's sides move to 0.0558 and 0.0624 Ohm and the frame's feed to 0.0424 Ohm. The no-ties fault fails LU.b by its value (margin -123.76 um); the spine fault reads 5.0175 V against the 5.0 V D1 row
+   * - S5
+     - Figures in the documents did not match their runs (the frame row 6.97 V against 6.95 V, Cw_pad 202 against 208.6 fF).
+     - minor
+     - Every figure in the README, the datasheet and this table restated from the run named beside it.
+     - this table, README.md and doc/datasheet.md against the last runs
+     - Done for this round; the CI run's report is compared once more in the closing note
+   * - S6
+     - The model's Monte Carlo was compared with transistor samples on its own fitting seeds, and left out transimpedance.
+     - major
+     - ``make monte-carlo`` compares the model with 100 transistor samples of the ac and dc decks on seeds 10001 to 10100 (``signoff sim --seed 1``), fails on any overlap with the fitting seeds, and gives transimpedance and the sigma ratio in doc/monte_carlo.csv.
+     - ``make monte-carlo``, tests/test_monte_carlo.py
+     - Done. Sigma ratio, model over transistors, at slow_1p08V_m40C and ss_1p08V_m40C_bcs: bandwidth 1.11 and 1.11, peaking 1.45 and 1.37, offset 0.99 and 1.01, transimpedance 0.99 and 0.99. The transistors' own sigma moves by about 20% from one set of 100 seeds to another, so these ratios are good to about that
+   * - S7
+     - A clamp shared over the pad ring's buses reaches less far than before: PS fails at 0.5 Ohm of extra rail resistance and holds at 0.25 Ohm.
+     - minor
+     - The shared-clamp work budgets the bus against about 0.25 Ohm a rail.
+     - hbm_shared rows of the shared-clamp work
+     - Not run in this round; it belongs to the shared-clamp work, which has not been built
+   * - Q1
+     - A clamp with a hold path can park on during power-up, and no CI run powered up fast.
+     - major
+     - Power-up rows in CI. The hold cannot latch (S1), and the tracker's lagging gate keeps the detector from taking the climb out of the hold's sag for a new zap (failure note "Clamp parked half on").
+     - fast_ramp in signoff/faiwick.toml: 0 to {vdd} in 1 us and 100 ns through 10 Ohm and 0.5 Ohm
+     - Met: 20 us after the ramp the big device carries at most 0.0074 uA and VDD is within 0.004 mV of the level a 10 us ramp settles to. The 1 us ramps leave the clamp off; the 100 ns ramps fire it (39 mA at typical through 10 Ohm, 377 mA at fast_1p32V_m40C through 0.5 Ohm) and it lets go
+   * - Q2
+     - A trigger tuned to the 2000 V edge can miss a smaller zap and relax.
+     - major
+     - Powered rows at 500, 1000 and 2000 V; ``make powered-sweep`` from 250 to 2000 V; the detector tells a zap from a supply step by amplitude.
+     - the powered rows; doc/powered_sweep.csv; supply_step in signoff/faiwick.toml
+     - Met: one rise and one fall at every voltage from 250 to 2000 V in PS and ND at slow_1p08V_105C. A 200 mV step in 1 ns leaves the big device under 0.095 uA, and OUT is back within 4 mV in 82.7 ns (up) and 89.9 ns (down) at worst
+   * - Q3
+     - A powered ND bench hung from the tester ground leaves the part unpowered.
+     - major
+     - The supply between the pins, VREF and the photodiode on VSS; the deck fails unless VDD - VSS is within 10 mV of {vdd}, OUT is settled and the tester holds vesd within 1% at 4.9 us.
+     - hbm_powered_nd
+     - Met at the four corners. At ss, 1.32 V, 105 C, bcs (``make crossings``) the channel's own 1.03 mA through the supply's 10 Ohm puts VDD - VSS 10.35 mV below 1.32 V, so both powered decks stop there before the zap; the clamp plays no part in it
+   * - Q4
+     - One bus element cannot stand for two frame widths.
+     - major
+     - An element per frame width and pad_frame's crossing to the tap on each side.
+     - the bus elements of the shared-clamp work
+     - Not built in this round (shared-clamp work)
+   * - Q5
+     - The kit's slit rule cannot see a plate with no slits.
+     - minor
+     - Our own per-plate density (S2).
+     - tests/test_rule_check.py: an unslit 40 by 40 um plate fails
+     - Met

@@ -34,6 +34,10 @@ BENCHES = [
     ("pad network", "padcap", []),
     ("pad network and clamp", "leakage", []),
     ("clamp", "ramp", []),
+    ("clamp", "fast_ramp", []),
+    ("clamp", "supply_step", []),
+    ("clamp, powered", "hbm_powered_ps", ["--at", "vesd=500,2000"]),
+    ("clamp, powered", "hbm_powered_nd", ["--at", "vesd=500,2000"]),
     ("protection under HBM", "hbm_ps", ["--at", "vesd=2000"]),
     ("protection under HBM", "hbm_nd", ["--at", "vesd=2000"]),
 ]

@@ -8,102 +8,215 @@ schematic. Rows with a stretch goal are marked; they gate nothing. The HBM bench
 | crossing | block | bench | row or figure | value | limit | result |
 |---|---|---|---|---|---|---|
 | ff_1p08V_105C_bcs | TIA and OTA | ac | transimpedance | 18.15 kOhm | at least 17.6, at most 22.4 | met |
-| ff_1p08V_105C_bcs | TIA and OTA | ac | bandwidth | 18.46 MHz | at least 10 | met |
-| ff_1p08V_105C_bcs | TIA and OTA | ac | peaking | 0.3307 dB | at most 1 | met |
+| ff_1p08V_105C_bcs | TIA and OTA | ac | bandwidth | 18.51 MHz | at least 10 | met |
+| ff_1p08V_105C_bcs | TIA and OTA | ac | peaking | 0.3051 dB | at most 1 | met |
 | ff_1p08V_105C_bcs | whole channel | dc | offset_a | -0.0019 | | no row at this corner |
 | ff_1p08V_105C_bcs | whole channel | dc | offset_b | -0.0019 | | no row at this corner |
 | ff_1p08V_105C_bcs | whole channel | dc | offset_mv | -1.9 | | no row at this corner |
-| ff_1p08V_105C_bcs | protection under HBM | hbm_nd | hbm_gate_nd | 0.8214 V | at most 4 | met |
-| ff_1p08V_105C_bcs | protection under HBM | hbm_nd | hbm_lv_nd | 2.95 V | at most 5 | met |
+| ff_1p08V_105C_bcs | clamp | fast_ramp | fast_ramp_clamp_1us_10ohm | 0.1424 uA | at most 10 | met |
+| ff_1p08V_105C_bcs | clamp | fast_ramp | fast_ramp_vdd_1us_10ohm | 0.002 mV | at least -10, at most 10 | met |
+| ff_1p08V_105C_bcs | clamp | fast_ramp | fast_ramp_clamp_1us_0p5ohm | 0.1429 uA | at most 10 | met |
+| ff_1p08V_105C_bcs | clamp | fast_ramp | fast_ramp_vdd_1us_0p5ohm | -0.004 mV | at least -10, at most 10 | met |
+| ff_1p08V_105C_bcs | clamp | fast_ramp | fast_ramp_clamp_100ns_10ohm | 0.1424 uA | at most 10 | met |
+| ff_1p08V_105C_bcs | clamp | fast_ramp | fast_ramp_vdd_100ns_10ohm | 0.002 mV | at least -10, at most 10 | met |
+| ff_1p08V_105C_bcs | clamp | fast_ramp | fast_ramp_clamp_100ns_0p5ohm | 0.1429 uA | at most 10 | met |
+| ff_1p08V_105C_bcs | clamp | fast_ramp | fast_ramp_vdd_100ns_0p5ohm | -0.004 mV | at least -10, at most 10 | met |
+| ff_1p08V_105C_bcs | protection under HBM | hbm_nd | hbm_gate_nd | 0.8216 V | at most 4 | met |
+| ff_1p08V_105C_bcs | protection under HBM | hbm_nd | hbm_lv_nd | 2.721 V | at most 5 | met |
 | ff_1p08V_105C_bcs | protection under HBM | hbm_nd | hbm_hv_nd | 6.347 V | at most 8 | met |
+| ff_1p08V_105C_bcs | clamp, powered | hbm_powered_nd | hbm_powered_gate_nd | 0.8229 V | at most 4 | met |
+| ff_1p08V_105C_bcs | clamp, powered | hbm_powered_nd | hbm_powered_lv_nd | 2.657 V | at most 5 | met |
+| ff_1p08V_105C_bcs | clamp, powered | hbm_powered_nd | hbm_powered_hv_nd | 6.272 V | at most 8 | met |
+| ff_1p08V_105C_bcs | clamp, powered | hbm_powered_nd | hbm_powered_fires_nd | 1 | at least 1, at most 1 | met |
+| ff_1p08V_105C_bcs | clamp, powered | hbm_powered_nd | hbm_powered_lets_go_nd | 1 | at least 1, at most 1 | met |
+| ff_1p08V_105C_bcs | clamp, powered | hbm_powered_nd | hbm_powered_release_nd | 1.741 us | at most 20 | met |
+| ff_1p08V_105C_bcs | clamp, powered | hbm_powered_nd | hbm_powered_recovery_nd | 3.102 us | at most 20 | met |
+| ff_1p08V_105C_bcs | clamp, powered | hbm_powered_ps | hbm_powered_gate_ps | 2.802 V | at most 4 | met |
+| ff_1p08V_105C_bcs | clamp, powered | hbm_powered_ps | hbm_powered_lv_ps | 2.668 V | at most 5 | met |
+| ff_1p08V_105C_bcs | clamp, powered | hbm_powered_ps | hbm_powered_hv_ps | 6.194 V | at most 8 | met |
+| ff_1p08V_105C_bcs | clamp, powered | hbm_powered_ps | hbm_powered_fires_ps | 1 | at least 1, at most 1 | met |
+| ff_1p08V_105C_bcs | clamp, powered | hbm_powered_ps | hbm_powered_lets_go_ps | 1 | at least 1, at most 1 | met |
+| ff_1p08V_105C_bcs | clamp, powered | hbm_powered_ps | hbm_powered_release_ps | 1.742 us | at most 20 | met |
+| ff_1p08V_105C_bcs | clamp, powered | hbm_powered_ps | hbm_powered_recovery_ps | 4.894 us | at most 20 | met |
 | ff_1p08V_105C_bcs | protection under HBM | hbm_ps | hbm_gate_ps | 2.873 V | at most 4 | met |
-| ff_1p08V_105C_bcs | protection under HBM | hbm_ps | hbm_lv_ps | 2.776 V | at most 5 | met |
-| ff_1p08V_105C_bcs | protection under HBM | hbm_ps | hbm_hv_ps | 6.268 V | at most 8 | met |
-| ff_1p08V_105C_bcs | pad network and clamp | leakage | leakage | 0.2903 uA | at most 2 | met |
-| ff_1p08V_105C_bcs | TIA and OTA | loop | stability | 50.66 deg | at least 45 | met |
-| ff_1p08V_105C_bcs | TIA and OTA | noise | noise | 6.266 nA rms | at most 8 | met |
+| ff_1p08V_105C_bcs | protection under HBM | hbm_ps | hbm_lv_ps | 2.775 V | at most 5 | met |
+| ff_1p08V_105C_bcs | protection under HBM | hbm_ps | hbm_hv_ps | 6.269 V | at most 8 | met |
+| ff_1p08V_105C_bcs | pad network and clamp | leakage | leakage | 0.2933 uA | at most 2 | met |
+| ff_1p08V_105C_bcs | TIA and OTA | loop | stability | 50.8 deg | at least 45 | met |
+| ff_1p08V_105C_bcs | TIA and OTA | noise | noise | 6.222 nA rms | at most 8 | met |
 | ff_1p08V_105C_bcs | pad network | padcap | pad_capacitance | 1421 fF | at most 200 | missed |
 | ff_1p08V_105C_bcs | pad network | padcap | pad_capacitance_stretch | 1421 fF | at most 120 | missed (stretch) |
-| ff_1p08V_105C_bcs | clamp | ramp | clamp_ramp | 1.385 uA | at most 100 | met |
+| ff_1p08V_105C_bcs | clamp | ramp | clamp_ramp | 3.719 uA | at most 100 | met |
 | ff_1p08V_105C_bcs | bias | startup | bias_startup | 1 | at least 0.95, at most 1.05 | met |
 | ff_1p08V_105C_bcs | whole channel | supply | supply_current | 0.9879 mA | at most 2.5 | met |
+| ff_1p08V_105C_bcs | clamp | supply_step | supply_step_clamp | 1.6 uA | at most 100 | met |
+| ff_1p08V_105C_bcs | clamp | supply_step | supply_step_recovery_up | 65.73 ns | at most 200 | met |
+| ff_1p08V_105C_bcs | clamp | supply_step | supply_step_recovery_down | 67.9 ns | at most 200 | met |
 | ff_1p08V_105C_wcs | TIA and OTA | ac | transimpedance | 22.17 kOhm | at least 17.6, at most 22.4 | met |
 | ff_1p08V_105C_wcs | TIA and OTA | ac | bandwidth | 12.39 MHz | at least 10 | met |
 | ff_1p08V_105C_wcs | TIA and OTA | ac | peaking | 0 dB | at most 1 | met |
 | ff_1p08V_105C_wcs | whole channel | dc | offset_a | -0.00166 | | no row at this corner |
 | ff_1p08V_105C_wcs | whole channel | dc | offset_b | -0.00166 | | no row at this corner |
 | ff_1p08V_105C_wcs | whole channel | dc | offset_mv | -1.66 | | no row at this corner |
-| ff_1p08V_105C_wcs | protection under HBM | hbm_nd | hbm_gate_nd | 0.7767 V | at most 4 | met |
-| ff_1p08V_105C_wcs | protection under HBM | hbm_nd | hbm_lv_nd | 2.869 V | at most 5 | met |
-| ff_1p08V_105C_wcs | protection under HBM | hbm_nd | hbm_hv_nd | 6.348 V | at most 8 | met |
-| ff_1p08V_105C_wcs | protection under HBM | hbm_ps | hbm_gate_ps | 2.827 V | at most 4 | met |
-| ff_1p08V_105C_wcs | protection under HBM | hbm_ps | hbm_lv_ps | 2.732 V | at most 5 | met |
+| ff_1p08V_105C_wcs | clamp | fast_ramp | fast_ramp_clamp_1us_10ohm | 0.1425 uA | at most 10 | met |
+| ff_1p08V_105C_wcs | clamp | fast_ramp | fast_ramp_vdd_1us_10ohm | 0 mV | at least -10, at most 10 | met |
+| ff_1p08V_105C_wcs | clamp | fast_ramp | fast_ramp_clamp_1us_0p5ohm | 0.1429 uA | at most 10 | met |
+| ff_1p08V_105C_wcs | clamp | fast_ramp | fast_ramp_vdd_1us_0p5ohm | 0.001 mV | at least -10, at most 10 | met |
+| ff_1p08V_105C_wcs | clamp | fast_ramp | fast_ramp_clamp_100ns_10ohm | 0.1425 uA | at most 10 | met |
+| ff_1p08V_105C_wcs | clamp | fast_ramp | fast_ramp_vdd_100ns_10ohm | 0 mV | at least -10, at most 10 | met |
+| ff_1p08V_105C_wcs | clamp | fast_ramp | fast_ramp_clamp_100ns_0p5ohm | 0.1429 uA | at most 10 | met |
+| ff_1p08V_105C_wcs | clamp | fast_ramp | fast_ramp_vdd_100ns_0p5ohm | 0.001 mV | at least -10, at most 10 | met |
+| ff_1p08V_105C_wcs | protection under HBM | hbm_nd | hbm_gate_nd | 0.7769 V | at most 4 | met |
+| ff_1p08V_105C_wcs | protection under HBM | hbm_nd | hbm_lv_nd | 2.663 V | at most 5 | met |
+| ff_1p08V_105C_wcs | protection under HBM | hbm_nd | hbm_hv_nd | 6.347 V | at most 8 | met |
+| ff_1p08V_105C_wcs | clamp, powered | hbm_powered_nd | hbm_powered_gate_nd | 0.7784 V | at most 4 | met |
+| ff_1p08V_105C_wcs | clamp, powered | hbm_powered_nd | hbm_powered_lv_nd | 2.617 V | at most 5 | met |
+| ff_1p08V_105C_wcs | clamp, powered | hbm_powered_nd | hbm_powered_hv_nd | 6.274 V | at most 8 | met |
+| ff_1p08V_105C_wcs | clamp, powered | hbm_powered_nd | hbm_powered_fires_nd | 1 | at least 1, at most 1 | met |
+| ff_1p08V_105C_wcs | clamp, powered | hbm_powered_nd | hbm_powered_lets_go_nd | 1 | at least 1, at most 1 | met |
+| ff_1p08V_105C_wcs | clamp, powered | hbm_powered_nd | hbm_powered_release_nd | 2.326 us | at most 20 | met |
+| ff_1p08V_105C_wcs | clamp, powered | hbm_powered_nd | hbm_powered_recovery_nd | 3.284 us | at most 20 | met |
+| ff_1p08V_105C_wcs | clamp, powered | hbm_powered_ps | hbm_powered_gate_ps | 2.757 V | at most 4 | met |
+| ff_1p08V_105C_wcs | clamp, powered | hbm_powered_ps | hbm_powered_lv_ps | 2.624 V | at most 5 | met |
+| ff_1p08V_105C_wcs | clamp, powered | hbm_powered_ps | hbm_powered_hv_ps | 6.196 V | at most 8 | met |
+| ff_1p08V_105C_wcs | clamp, powered | hbm_powered_ps | hbm_powered_fires_ps | 1 | at least 1, at most 1 | met |
+| ff_1p08V_105C_wcs | clamp, powered | hbm_powered_ps | hbm_powered_lets_go_ps | 1 | at least 1, at most 1 | met |
+| ff_1p08V_105C_wcs | clamp, powered | hbm_powered_ps | hbm_powered_release_ps | 2.328 us | at most 20 | met |
+| ff_1p08V_105C_wcs | clamp, powered | hbm_powered_ps | hbm_powered_recovery_ps | 4.849 us | at most 20 | met |
+| ff_1p08V_105C_wcs | protection under HBM | hbm_ps | hbm_gate_ps | 2.826 V | at most 4 | met |
+| ff_1p08V_105C_wcs | protection under HBM | hbm_ps | hbm_lv_ps | 2.731 V | at most 5 | met |
 | ff_1p08V_105C_wcs | protection under HBM | hbm_ps | hbm_hv_ps | 6.269 V | at most 8 | met |
-| ff_1p08V_105C_wcs | pad network and clamp | leakage | leakage | 0.2903 uA | at most 2 | met |
-| ff_1p08V_105C_wcs | TIA and OTA | loop | stability | 56.01 deg | at least 45 | met |
-| ff_1p08V_105C_wcs | TIA and OTA | noise | noise | 6.487 nA rms | at most 8 | met |
+| ff_1p08V_105C_wcs | pad network and clamp | leakage | leakage | 0.2933 uA | at most 2 | met |
+| ff_1p08V_105C_wcs | TIA and OTA | loop | stability | 56.15 deg | at least 45 | met |
+| ff_1p08V_105C_wcs | TIA and OTA | noise | noise | 6.434 nA rms | at most 8 | met |
 | ff_1p08V_105C_wcs | pad network | padcap | pad_capacitance | 1421 fF | at most 200 | missed |
 | ff_1p08V_105C_wcs | pad network | padcap | pad_capacitance_stretch | 1421 fF | at most 120 | missed (stretch) |
-| ff_1p08V_105C_wcs | clamp | ramp | clamp_ramp | 6.183 uA | at most 100 | met |
+| ff_1p08V_105C_wcs | clamp | ramp | clamp_ramp | 4.445 uA | at most 100 | met |
 | ff_1p08V_105C_wcs | bias | startup | bias_startup | 1 | at least 0.95, at most 1.05 | met |
 | ff_1p08V_105C_wcs | whole channel | supply | supply_current | 0.7577 mA | at most 2.5 | met |
+| ff_1p08V_105C_wcs | clamp | supply_step | supply_step_clamp | 1.857 uA | at most 100 | met |
+| ff_1p08V_105C_wcs | clamp | supply_step | supply_step_recovery_up | 74.08 ns | at most 200 | met |
+| ff_1p08V_105C_wcs | clamp | supply_step | supply_step_recovery_down | 83 ns | at most 200 | met |
 | ss_1p08V_m40C_bcs | TIA and OTA | ac | transimpedance | 17.73 kOhm | at least 17.6, at most 22.4 | met |
-| ss_1p08V_m40C_bcs | TIA and OTA | ac | bandwidth | 18.14 MHz | at least 10 | met |
-| ss_1p08V_m40C_bcs | TIA and OTA | ac | peaking | 0.4398 dB | at most 1 | met |
+| ss_1p08V_m40C_bcs | TIA and OTA | ac | bandwidth | 18.19 MHz | at least 10 | met |
+| ss_1p08V_m40C_bcs | TIA and OTA | ac | peaking | 0.4124 dB | at most 1 | met |
 | ss_1p08V_m40C_bcs | whole channel | dc | offset_a | 0.0005125 | | no row at this corner |
 | ss_1p08V_m40C_bcs | whole channel | dc | offset_b | 0.0005125 | | no row at this corner |
 | ss_1p08V_m40C_bcs | whole channel | dc | offset_mv | 0.5125 | | no row at this corner |
-| ss_1p08V_m40C_bcs | protection under HBM | hbm_nd | hbm_gate_nd | 0.992 V | at most 4 | met |
-| ss_1p08V_m40C_bcs | protection under HBM | hbm_nd | hbm_lv_nd | 3.229 V | at most 5 | met |
-| ss_1p08V_m40C_bcs | protection under HBM | hbm_nd | hbm_hv_nd | 6.339 V | at most 8 | met |
-| ss_1p08V_m40C_bcs | protection under HBM | hbm_ps | hbm_gate_ps | 3.018 V | at most 4 | met |
-| ss_1p08V_m40C_bcs | protection under HBM | hbm_ps | hbm_lv_ps | 2.742 V | at most 5 | met |
+| ss_1p08V_m40C_bcs | clamp | fast_ramp | fast_ramp_clamp_1us_10ohm | 3.447e-08 uA | at most 10 | met |
+| ss_1p08V_m40C_bcs | clamp | fast_ramp | fast_ramp_vdd_1us_10ohm | -0.001 mV | at least -10, at most 10 | met |
+| ss_1p08V_m40C_bcs | clamp | fast_ramp | fast_ramp_clamp_1us_0p5ohm | 3.459e-08 uA | at most 10 | met |
+| ss_1p08V_m40C_bcs | clamp | fast_ramp | fast_ramp_vdd_1us_0p5ohm | 0.004 mV | at least -10, at most 10 | met |
+| ss_1p08V_m40C_bcs | clamp | fast_ramp | fast_ramp_clamp_100ns_10ohm | 3.447e-08 uA | at most 10 | met |
+| ss_1p08V_m40C_bcs | clamp | fast_ramp | fast_ramp_vdd_100ns_10ohm | -0.001 mV | at least -10, at most 10 | met |
+| ss_1p08V_m40C_bcs | clamp | fast_ramp | fast_ramp_clamp_100ns_0p5ohm | 3.459e-08 uA | at most 10 | met |
+| ss_1p08V_m40C_bcs | clamp | fast_ramp | fast_ramp_vdd_100ns_0p5ohm | 0.004 mV | at least -10, at most 10 | met |
+| ss_1p08V_m40C_bcs | protection under HBM | hbm_nd | hbm_gate_nd | 0.9935 V | at most 4 | met |
+| ss_1p08V_m40C_bcs | protection under HBM | hbm_nd | hbm_lv_nd | 2.968 V | at most 5 | met |
+| ss_1p08V_m40C_bcs | protection under HBM | hbm_nd | hbm_hv_nd | 6.34 V | at most 8 | met |
+| ss_1p08V_m40C_bcs | clamp, powered | hbm_powered_nd | hbm_powered_gate_nd | 0.9942 V | at most 4 | met |
+| ss_1p08V_m40C_bcs | clamp, powered | hbm_powered_nd | hbm_powered_lv_nd | 2.824 V | at most 5 | met |
+| ss_1p08V_m40C_bcs | clamp, powered | hbm_powered_nd | hbm_powered_hv_nd | 6.277 V | at most 8 | met |
+| ss_1p08V_m40C_bcs | clamp, powered | hbm_powered_nd | hbm_powered_fires_nd | 1 | at least 1, at most 1 | met |
+| ss_1p08V_m40C_bcs | clamp, powered | hbm_powered_nd | hbm_powered_lets_go_nd | 1 | at least 1, at most 1 | met |
+| ss_1p08V_m40C_bcs | clamp, powered | hbm_powered_nd | hbm_powered_release_nd | 2.097 us | at most 20 | met |
+| ss_1p08V_m40C_bcs | clamp, powered | hbm_powered_nd | hbm_powered_recovery_nd | 4.154 us | at most 20 | met |
+| ss_1p08V_m40C_bcs | clamp, powered | hbm_powered_ps | hbm_powered_gate_ps | 2.957 V | at most 4 | met |
+| ss_1p08V_m40C_bcs | clamp, powered | hbm_powered_ps | hbm_powered_lv_ps | 2.861 V | at most 5 | met |
+| ss_1p08V_m40C_bcs | clamp, powered | hbm_powered_ps | hbm_powered_hv_ps | 6.321 V | at most 8 | met |
+| ss_1p08V_m40C_bcs | clamp, powered | hbm_powered_ps | hbm_powered_fires_ps | 1 | at least 1, at most 1 | met |
+| ss_1p08V_m40C_bcs | clamp, powered | hbm_powered_ps | hbm_powered_lets_go_ps | 1 | at least 1, at most 1 | met |
+| ss_1p08V_m40C_bcs | clamp, powered | hbm_powered_ps | hbm_powered_release_ps | 2.099 us | at most 20 | met |
+| ss_1p08V_m40C_bcs | clamp, powered | hbm_powered_ps | hbm_powered_recovery_ps | 5.212 us | at most 20 | met |
+| ss_1p08V_m40C_bcs | protection under HBM | hbm_ps | hbm_gate_ps | 3.017 V | at most 4 | met |
+| ss_1p08V_m40C_bcs | protection under HBM | hbm_ps | hbm_lv_ps | 2.747 V | at most 5 | met |
 | ss_1p08V_m40C_bcs | protection under HBM | hbm_ps | hbm_hv_ps | 6.382 V | at most 8 | met |
-| ss_1p08V_m40C_bcs | pad network and clamp | leakage | leakage | 0.02139 uA | at most 2 | met |
-| ss_1p08V_m40C_bcs | TIA and OTA | loop | stability | 51.97 deg | at least 45 | met |
-| ss_1p08V_m40C_bcs | TIA and OTA | noise | noise | 4.814 nA rms | at most 8 | met |
+| ss_1p08V_m40C_bcs | pad network and clamp | leakage | leakage | 0.02168 uA | at most 2 | met |
+| ss_1p08V_m40C_bcs | TIA and OTA | loop | stability | 52.15 deg | at least 45 | met |
+| ss_1p08V_m40C_bcs | TIA and OTA | noise | noise | 4.782 nA rms | at most 8 | met |
 | ss_1p08V_m40C_bcs | pad network | padcap | pad_capacitance | 1428 fF | at most 200 | missed |
 | ss_1p08V_m40C_bcs | pad network | padcap | pad_capacitance_stretch | 1428 fF | at most 120 | missed (stretch) |
-| ss_1p08V_m40C_bcs | clamp | ramp | clamp_ramp | 6.856 uA | at most 100 | met |
+| ss_1p08V_m40C_bcs | clamp | ramp | clamp_ramp | 2.872 uA | at most 100 | met |
 | ss_1p08V_m40C_bcs | bias | startup | bias_startup | 1 | at least 0.95, at most 1.05 | met |
 | ss_1p08V_m40C_bcs | whole channel | supply | supply_current | 0.5313 mA | at most 2.5 | met |
+| ss_1p08V_m40C_bcs | clamp | supply_step | supply_step_clamp | 2.338e-06 uA | at most 100 | met |
+| ss_1p08V_m40C_bcs | clamp | supply_step | supply_step_recovery_up | 66.74 ns | at most 200 | met |
+| ss_1p08V_m40C_bcs | clamp | supply_step | supply_step_recovery_down | 70.48 ns | at most 200 | met |
 | ss_1p08V_m40C_wcs | TIA and OTA | ac | transimpedance | 21.65 kOhm | at least 17.6, at most 22.4 | met |
-| ss_1p08V_m40C_wcs | TIA and OTA | ac | bandwidth | 12.27 MHz | at least 10 | met |
-| ss_1p08V_m40C_wcs | TIA and OTA | ac | peaking | 0.0482 dB | at most 1 | met |
+| ss_1p08V_m40C_wcs | TIA and OTA | ac | bandwidth | 12.29 MHz | at least 10 | met |
+| ss_1p08V_m40C_wcs | TIA and OTA | ac | peaking | 0.03636 dB | at most 1 | met |
 | ss_1p08V_m40C_wcs | whole channel | dc | offset_a | 0.0005287 | | no row at this corner |
 | ss_1p08V_m40C_wcs | whole channel | dc | offset_b | 0.0005287 | | no row at this corner |
 | ss_1p08V_m40C_wcs | whole channel | dc | offset_mv | 0.5287 | | no row at this corner |
-| ss_1p08V_m40C_wcs | protection under HBM | hbm_nd | hbm_gate_nd | 0.9398 V | at most 4 | met |
-| ss_1p08V_m40C_wcs | protection under HBM | hbm_nd | hbm_lv_nd | 3.135 V | at most 5 | met |
+| ss_1p08V_m40C_wcs | clamp | fast_ramp | fast_ramp_clamp_1us_10ohm | 3.45e-08 uA | at most 10 | met |
+| ss_1p08V_m40C_wcs | clamp | fast_ramp | fast_ramp_vdd_1us_10ohm | -0.002 mV | at least -10, at most 10 | met |
+| ss_1p08V_m40C_wcs | clamp | fast_ramp | fast_ramp_clamp_1us_0p5ohm | 3.459e-08 uA | at most 10 | met |
+| ss_1p08V_m40C_wcs | clamp | fast_ramp | fast_ramp_vdd_1us_0p5ohm | -0.003 mV | at least -10, at most 10 | met |
+| ss_1p08V_m40C_wcs | clamp | fast_ramp | fast_ramp_clamp_100ns_10ohm | 3.45e-08 uA | at most 10 | met |
+| ss_1p08V_m40C_wcs | clamp | fast_ramp | fast_ramp_vdd_100ns_10ohm | -0.002 mV | at least -10, at most 10 | met |
+| ss_1p08V_m40C_wcs | clamp | fast_ramp | fast_ramp_clamp_100ns_0p5ohm | 3.459e-08 uA | at most 10 | met |
+| ss_1p08V_m40C_wcs | clamp | fast_ramp | fast_ramp_vdd_100ns_0p5ohm | -0.003 mV | at least -10, at most 10 | met |
+| ss_1p08V_m40C_wcs | protection under HBM | hbm_nd | hbm_gate_nd | 0.941 V | at most 4 | met |
+| ss_1p08V_m40C_wcs | protection under HBM | hbm_nd | hbm_lv_nd | 2.9 V | at most 5 | met |
 | ss_1p08V_m40C_wcs | protection under HBM | hbm_nd | hbm_hv_nd | 6.341 V | at most 8 | met |
-| ss_1p08V_m40C_wcs | protection under HBM | hbm_ps | hbm_gate_ps | 2.971 V | at most 4 | met |
-| ss_1p08V_m40C_wcs | protection under HBM | hbm_ps | hbm_lv_ps | 2.699 V | at most 5 | met |
-| ss_1p08V_m40C_wcs | protection under HBM | hbm_ps | hbm_hv_ps | 6.384 V | at most 8 | met |
-| ss_1p08V_m40C_wcs | pad network and clamp | leakage | leakage | 0.02141 uA | at most 2 | met |
-| ss_1p08V_m40C_wcs | TIA and OTA | loop | stability | 57.24 deg | at least 45 | met |
-| ss_1p08V_m40C_wcs | TIA and OTA | noise | noise | 4.946 nA rms | at most 8 | met |
+| ss_1p08V_m40C_wcs | clamp, powered | hbm_powered_nd | hbm_powered_gate_nd | 0.9417 V | at most 4 | met |
+| ss_1p08V_m40C_wcs | clamp, powered | hbm_powered_nd | hbm_powered_lv_nd | 2.773 V | at most 5 | met |
+| ss_1p08V_m40C_wcs | clamp, powered | hbm_powered_nd | hbm_powered_hv_nd | 6.28 V | at most 8 | met |
+| ss_1p08V_m40C_wcs | clamp, powered | hbm_powered_nd | hbm_powered_fires_nd | 1 | at least 1, at most 1 | met |
+| ss_1p08V_m40C_wcs | clamp, powered | hbm_powered_nd | hbm_powered_lets_go_nd | 1 | at least 1, at most 1 | met |
+| ss_1p08V_m40C_wcs | clamp, powered | hbm_powered_nd | hbm_powered_release_nd | 2.752 us | at most 20 | met |
+| ss_1p08V_m40C_wcs | clamp, powered | hbm_powered_nd | hbm_powered_recovery_nd | 4.224 us | at most 20 | met |
+| ss_1p08V_m40C_wcs | clamp, powered | hbm_powered_ps | hbm_powered_gate_ps | 2.91 V | at most 4 | met |
+| ss_1p08V_m40C_wcs | clamp, powered | hbm_powered_ps | hbm_powered_lv_ps | 2.774 V | at most 5 | met |
+| ss_1p08V_m40C_wcs | clamp, powered | hbm_powered_ps | hbm_powered_hv_ps | 6.323 V | at most 8 | met |
+| ss_1p08V_m40C_wcs | clamp, powered | hbm_powered_ps | hbm_powered_fires_ps | 1 | at least 1, at most 1 | met |
+| ss_1p08V_m40C_wcs | clamp, powered | hbm_powered_ps | hbm_powered_lets_go_ps | 1 | at least 1, at most 1 | met |
+| ss_1p08V_m40C_wcs | clamp, powered | hbm_powered_ps | hbm_powered_release_ps | 2.753 us | at most 20 | met |
+| ss_1p08V_m40C_wcs | clamp, powered | hbm_powered_ps | hbm_powered_recovery_ps | 5.443 us | at most 20 | met |
+| ss_1p08V_m40C_wcs | protection under HBM | hbm_ps | hbm_gate_ps | 2.97 V | at most 4 | met |
+| ss_1p08V_m40C_wcs | protection under HBM | hbm_ps | hbm_lv_ps | 2.702 V | at most 5 | met |
+| ss_1p08V_m40C_wcs | protection under HBM | hbm_ps | hbm_hv_ps | 6.385 V | at most 8 | met |
+| ss_1p08V_m40C_wcs | pad network and clamp | leakage | leakage | 0.02168 uA | at most 2 | met |
+| ss_1p08V_m40C_wcs | TIA and OTA | loop | stability | 57.41 deg | at least 45 | met |
+| ss_1p08V_m40C_wcs | TIA and OTA | noise | noise | 4.906 nA rms | at most 8 | met |
 | ss_1p08V_m40C_wcs | pad network | padcap | pad_capacitance | 1428 fF | at most 200 | missed |
 | ss_1p08V_m40C_wcs | pad network | padcap | pad_capacitance_stretch | 1428 fF | at most 120 | missed (stretch) |
-| ss_1p08V_m40C_wcs | clamp | ramp | clamp_ramp | 5.182 uA | at most 100 | met |
+| ss_1p08V_m40C_wcs | clamp | ramp | clamp_ramp | 3.651 uA | at most 100 | met |
 | ss_1p08V_m40C_wcs | bias | startup | bias_startup | 1 | at least 0.95, at most 1.05 | met |
 | ss_1p08V_m40C_wcs | whole channel | supply | supply_current | 0.4065 mA | at most 2.5 | met |
+| ss_1p08V_m40C_wcs | clamp | supply_step | supply_step_clamp | 2.999e-06 uA | at most 100 | met |
+| ss_1p08V_m40C_wcs | clamp | supply_step | supply_step_recovery_up | 80.74 ns | at most 200 | met |
+| ss_1p08V_m40C_wcs | clamp | supply_step | supply_step_recovery_down | 89.87 ns | at most 200 | met |
 | ss_1p32V_105C_bcs | TIA and OTA | ac | transimpedance | 18.15 kOhm | at least 17.6, at most 22.4 | met |
-| ss_1p32V_105C_bcs | TIA and OTA | ac | bandwidth | 18.51 MHz | at least 10 | met |
-| ss_1p32V_105C_bcs | TIA and OTA | ac | peaking | 0.2815 dB | at most 1 | met |
+| ss_1p32V_105C_bcs | TIA and OTA | ac | bandwidth | 18.56 MHz | at least 10 | met |
+| ss_1p32V_105C_bcs | TIA and OTA | ac | peaking | 0.2572 dB | at most 1 | met |
 | ss_1p32V_105C_bcs | whole channel | dc | offset_a | -0.001066 | | no row at this corner |
 | ss_1p32V_105C_bcs | whole channel | dc | offset_b | -0.001066 | | no row at this corner |
 | ss_1p32V_105C_bcs | whole channel | dc | offset_mv | -1.066 | | no row at this corner |
-| ss_1p32V_105C_bcs | protection under HBM | hbm_nd | hbm_gate_nd | 0.8926 V | at most 4 | met |
-| ss_1p32V_105C_bcs | protection under HBM | hbm_nd | hbm_lv_nd | 3.283 V | at most 5 | met |
+| ss_1p32V_105C_bcs | clamp | fast_ramp | fast_ramp_clamp_1us_10ohm | 0.008067 uA | at most 10 | met |
+| ss_1p32V_105C_bcs | clamp | fast_ramp | fast_ramp_vdd_1us_10ohm | 0.003 mV | at least -10, at most 10 | met |
+| ss_1p32V_105C_bcs | clamp | fast_ramp | fast_ramp_clamp_1us_0p5ohm | 0.008097 uA | at most 10 | met |
+| ss_1p32V_105C_bcs | clamp | fast_ramp | fast_ramp_vdd_1us_0p5ohm | -0.002 mV | at least -10, at most 10 | met |
+| ss_1p32V_105C_bcs | clamp | fast_ramp | fast_ramp_clamp_100ns_10ohm | 0.008067 uA | at most 10 | met |
+| ss_1p32V_105C_bcs | clamp | fast_ramp | fast_ramp_vdd_100ns_10ohm | 0.003 mV | at least -10, at most 10 | met |
+| ss_1p32V_105C_bcs | clamp | fast_ramp | fast_ramp_clamp_100ns_0p5ohm | 0.008097 uA | at most 10 | met |
+| ss_1p32V_105C_bcs | clamp | fast_ramp | fast_ramp_vdd_100ns_0p5ohm | -0.002 mV | at least -10, at most 10 | met |
+| ss_1p32V_105C_bcs | protection under HBM | hbm_nd | hbm_gate_nd | 0.8928 V | at most 4 | met |
+| ss_1p32V_105C_bcs | protection under HBM | hbm_nd | hbm_lv_nd | 3.013 V | at most 5 | met |
 | ss_1p32V_105C_bcs | protection under HBM | hbm_nd | hbm_hv_nd | 7.009 V | at most 8 | met |
-| ss_1p32V_105C_bcs | protection under HBM | hbm_ps | hbm_gate_ps | 3.179 V | at most 4 | met |
-| ss_1p32V_105C_bcs | protection under HBM | hbm_ps | hbm_lv_ps | 3.007 V | at most 5 | met |
-| ss_1p32V_105C_bcs | protection under HBM | hbm_ps | hbm_hv_ps | 6.943 V | at most 8 | met |
-| ss_1p32V_105C_bcs | pad network and clamp | leakage | leakage | 0.02139 uA | at most 2 | met |
-| ss_1p32V_105C_bcs | TIA and OTA | loop | stability | 51.34 deg | at least 45 | met |
-| ss_1p32V_105C_bcs | TIA and OTA | noise | noise | 6.271 nA rms | at most 8 | met |
+| ss_1p32V_105C_bcs | clamp, powered | hbm_powered_nd | | | | did not run: unparsed row line: 'row hbm_powered_gate_nd, not measured: 2 of 2 runs gave no value: at ss_1p32V_105C_bcs vesd=500.0, ngspice: exit code 1; see build/signoff/crossing-ss_1p32V_105C_bcs.sim.hbm_powered_nd/spec/hbm_powered_nd/ss_1p32V_105C_bcs_vesd_500.0/run.log' |
+| ss_1p32V_105C_bcs | clamp, powered | hbm_powered_ps | | | | did not run: unparsed row line: 'row hbm_powered_gate_ps, not measured: 2 of 2 runs gave no value: at ss_1p32V_105C_bcs vesd=500.0, ngspice: exit code 1; see build/signoff/crossing-ss_1p32V_105C_bcs.sim.hbm_powered_ps/spec/hbm_powered_ps/ss_1p32V_105C_bcs_vesd_500.0/run.log' |
+| ss_1p32V_105C_bcs | protection under HBM | hbm_ps | hbm_gate_ps | 3.178 V | at most 4 | met |
+| ss_1p32V_105C_bcs | protection under HBM | hbm_ps | hbm_lv_ps | 3.006 V | at most 5 | met |
+| ss_1p32V_105C_bcs | protection under HBM | hbm_ps | hbm_hv_ps | 6.944 V | at most 8 | met |
+| ss_1p32V_105C_bcs | pad network and clamp | leakage | leakage | 0.02168 uA | at most 2 | met |
+| ss_1p32V_105C_bcs | TIA and OTA | loop | stability | 51.49 deg | at least 45 | met |
+| ss_1p32V_105C_bcs | TIA and OTA | noise | noise | 6.227 nA rms | at most 8 | met |
 | ss_1p32V_105C_bcs | pad network | padcap | pad_capacitance | 1435 fF | at most 200 | missed |
 | ss_1p32V_105C_bcs | pad network | padcap | pad_capacitance_stretch | 1435 fF | at most 120 | missed (stretch) |
-| ss_1p32V_105C_bcs | clamp | ramp | clamp_ramp | 1.587 uA | at most 100 | met |
+| ss_1p32V_105C_bcs | clamp | ramp | clamp_ramp | 2.054 uA | at most 100 | met |
 | ss_1p32V_105C_bcs | bias | startup | bias_startup | 1 | at least 0.95, at most 1.05 | met |
 | ss_1p32V_105C_bcs | whole channel | supply | supply_current | 1.044 mA | at most 2.5 | met |
+| ss_1p32V_105C_bcs | clamp | supply_step | supply_step_clamp | 0.08594 uA | at most 100 | met |
+| ss_1p32V_105C_bcs | clamp | supply_step | supply_step_recovery_up | 65.55 ns | at most 200 | met |
+| ss_1p32V_105C_bcs | clamp | supply_step | supply_step_recovery_down | 67.08 ns | at most 200 | met |

@@ -12,6 +12,14 @@ Each entry is a failure met while the channel was built, with its cause and the 
 
 **Clamp voltage over budget at slow and hot.** The clamp's own row (2.5 V across the rails at 1.33 A) read 2.51 V at slow_1p08V_105C on the schematic with 5 mm of big device. The device went to 5.6 mm (560 units), for 2.37 V there, which also lowers the PS hv figure from 7.04 to 6.91 V.
 
+**Clamp relaxed on a zap to a powered part.** On a working part the timer node already sits at VDD, so the leaning first inverter fired only near VDD 5.7 V and let go near 2 V. A 2000 V PS zap at typical then gave about 14 rises of the big gate, a release 164 ns in with about 0.5 A still flowing, gate 6.87 V, lv 6.43 V and hv 10.24 V (the powered bench on the old clamp). At 500 V the old clamp did not fire at all at typical and fast, and the supply's 10 Ohm took the zap with VDD at 4.2 V. The trigger was redesigned: a detector that compares VDD with a 0.5 us reference through one hv PMOS threshold, a hold node that the detector sets and that then decays on its own, and a tracker that ties the reference to VDD while the clamp holds.
+
+**Trigger tries that failed (scratch decks, schematic clamp).** A detector charging a 5 pF hold capacitor directly was 2 ns too slow: VDD reached 3.95 V and PAD 8.0 V in a powered PS zap at typical. Splitting it into a light detector node behind a resistor to the hold capacitor was fast, but once the clamp pulled VDD down the detector saw only 0.2 V, charged the hold node to 0.6 V and chattered. A regulating clamp with no hold (gate driven from VDD minus the reference) relaxed at 100 ns intervals in the zap's tail. A detector raised by a diode-connected PMOS (two thresholds) was slow again (VDD 3.35 to 3.70 V). A source follower to set the hold node charged it only to VDD minus a threshold, and released at 0.44 us with 500 V at slow and cold.
+
+**Clamp parked half on after a fast power-up at ff, 105 C, wcs.** With the tracker gated straight from N2, a 100 ns ramp through 10 Ohm left the big device at 56 mA and VDD at 0.76 V for good. When the hold ended, VDD climbed from its sag back to 1.32 V within nanoseconds while the reference sat at the sag, and the detector, whose threshold is 0.4 V there, saw the 0.55 V climb as a new zap. The tracker's gate now lags N2 by 0.25 us (rhigh and cap_cmim), so the reference follows VDD through the release.
+
+**The powered HBM rows zapped with a tenth of the charge at slow and cold.** The first powered decks charged the tester with an .ic from the operating point. At slow_1p08V_m40C the operating point failed every stepping method, and the fallback left the storage capacitor near 55 V of 500 V, with no error. The tester now has a charger (1 S to vzap until its relay closes), the decks give the operating point a first guess at the charge, and each deck fails unless the tester holds vesd within 1% at 4.9 us.
+
 ## Drawn metal in the ESD rows
 
 **D1p over its row once the drawn path was in series.** With circuits/discharge_paths.sp in series, D1p read 5.24 V at 1.33 A at slow_1p08V_105C against its 5.0 V row (0.202 Ohm of drawn path at 27 C, 0.26 Ohm at 105 C). Lowering the path would have meant more PAD-side metal, and every PAD shape adds pad capacitance, so D1p grew by one column of units instead, to 1100 um. It now reads 4.90 V, and D1n, which stayed at 1000 um, 4.95 V.
@@ -62,6 +70,10 @@ Each entry is a failure met while the channel was built, with its cause and the 
 
 **Deck starting with a model line.** ngspice reads the first line as the title, so a deck whose first line was a `.lib` silently lost its models. Every deck now starts with a title line.
 
+**Missing probes read zero.** ngspice exits 0 on a missing `@device[param]`, and a measure on it reads 0. The powered, fast-ramp and power-up decks set a one-point placeholder, assign it from the probe, and quit with an error when it is shorter than the time vector.
+
+**Post script rejected every unpowered run.** The first `--zap` option of scripts/hbm_post.py refused a zap before the run's first point, but a uic run starts just after 0, so every unpowered HBM post failed. The check is gone and a test covers a late first point.
+
 ## Layout
 
 These were met while the four cells were drawn. Each was found by the kit's DRC deck, by LVS or by our own checks, and the fix is in the cell's script.
@@ -95,6 +107,14 @@ These were met while the four cells were drawn. Each was found by the kit's DRC 
 **A planted fault that LVS no longer caught (pad_primary).** With D1p's outer p+ ring on VSS_P, a copy of pad_primary without D1n's ties still passed LVS, because that ring ties the substrate, and D1n's body with it, to VSS_P. The kit's LU.b check and our own still failed it. The fault now leaves out every substrate tie of the cell, D1p's outer ring too, and all three entries catch it.
 
 **Pad capacitance doubled by the straps (pad_primary).** The first pad_primary met its 0.1 Ohm path budget with PAD and rail stripes interleaved at close spacing on every metal from Metal2 to TopMetal2. Magic found 893 fF from PAD to the rails, so the channel read 1884 fF at typical against 950 fF on the schematic, with noise up from 5.95 to 6.90 nA. PAD and rail stripes now share only Metal2 and Metal3, with a 1.5 um gap, the PAD strap stays off the upper metals, and the rail spines alone use the top metals. The wiring fell to 358 fF and the channel to 1346 fF at typical. Each path now reads 0.19 Ohm, which the 0.7 Ohm loop allows.
+
+**Frame's slits in narrow metal (pad_frame).** The first slit filler put slits wherever one fit, also in the 29 um strips and under the clamp's VSS bar, where none is needed. Once the path figures were measured from the drawn shapes, that added about 3 mOhm to the VSS strap. Slits now go only where the metal holds a 30 um square.
+
+**Spine metals read back wrongly under a fault (pad_primary).** The first read-back of the drawn path counted the Metal3 stripes that cross the spine as spine metal, and under the spine fault it then asked for Via2 in series and stopped. The spine is now the port's metal plus the metals tied below it by cuts within the spine.
+
+**A fault patch lost its context.** Turning `kit.write(layout, top)` into an assignment in layout/pad_primary.py broke `git apply` of the spine fault, because the line is in the patch's context. The line is back as it was.
+
+**Trigger's first drawing (clamp).** With XI3N cut from eight units to one, the big gate's Metal2 band no longer reached the bleed resistor, and LVS found BG in two pieces. The three capacitors in the trigger's slot kept separate Metal5 bottom plates that touched no VSS, and the hold resistor's segments of 288/11 um were off the 5 nm grid. The band runs on to the bleed again, one Metal5 plate covers the slot, and the segments are 26.2 um (XRH is 288.2 um).
 
 ## Model
 
