@@ -112,7 +112,7 @@ These were met while the four cells were drawn. Each was found by the kit's DRC 
 
 **Spine metals read back wrongly under a fault (pad_primary).** The first read-back of the drawn path counted the Metal3 stripes that cross the spine as spine metal, and under the spine fault it then asked for Via2 in series and stopped. The spine is now the port's metal plus the metals tied below it by cuts within the spine.
 
-**A fault patch lost its context.** Turning `kit.write(layout, top)` into an assignment in layout/pad_primary.py broke `git apply` of the spine fault, because the line is in the patch's context. The line is back as it was.
+**Fault patches lost their context.** Turning `kit.write(layout, top)` into an assignment in layout/pad_primary.py broke `git apply` of the spine fault, because the line is in the patch's context; the line is back as it was. Later the CF comment in circuits/tia.sp was rewritten, and both circuit faults failed to apply in CI's run, which counts as an error. The two patches were made again from tia.sp as it reads now, and `signoff run signoff/faiwick.toml --only faults` catches both (22.98 kOhm of transimpedance at slow_1p08V_105C; 0 of 200 model samples).
 
 **Trigger's first drawing (clamp).** With XI3N cut from eight units to one, the big gate's Metal2 band no longer reached the bleed resistor, and LVS found BG in two pieces. The three capacitors in the trigger's slot kept separate Metal5 bottom plates that touched no VSS, and the hold resistor's segments of 288/11 um were off the 5 nm grid. The band runs on to the bleed again, one Metal5 plate covers the slot, and the segments are 26.2 um (XRH is 288.2 um).
 
