@@ -293,7 +293,7 @@ _, _, n1_p_drain = mos_row(top, small_p, x_i1p, row1, 1, 1, 4.0, PMOS, source_do
 _, _, n2_p_drain = mos_row(top, small_p, x_p2, row1, 1, 1, 4.0, PMOS, source_down=row1 - 1.4)
 _, _, n1_n_drain = mos_row(top, xi1n_cell, x_i1n, unit_y, 1, 1, FINGER, NMOS, source_down=driver_base + 0.5)
 _, _, n2_n_drain = mos_row(top, xn2_cell, x_n2a, unit_y, 1, 8, FINGER, NMOS, source_down=driver_base + 0.5)
-_, _, _ = mos_row(top, xn2_cell, x_n2b, unit_y, 1, 8, FINGER, NMOS, source_down=driver_base + 0.5)
+mos_row(top, xn2_cell, x_n2b, unit_y, 1, 8, FINGER, NMOS, source_down=driver_base + 0.5)
 
 # ntap strip under row 1 for its sources, abutting the ring
 left_middle = kit.pcell(layout, "ntap1", w=f"{x_p2 + 1.5 - (well_x1 + 1.0):.2f}u", l="1u")
@@ -358,18 +358,23 @@ for gate_y in [row[0] for row in xi3p_rows] + [unit_y]:
     kit.place(top, via_m2_m3, n2_x, gate_y + FINGER + 0.41)
     kit.box(top, "Metal2", n2_x - 0.35, gate_y + FINGER + 0.1, n2_x + 0.35, gate_y + FINGER + 0.72)
 
-# timer: segments joined alternately at top and bottom
-segment = kit.pcell(layout, "rppd", w="0.5u", l=f"{385 / TIMER_SEGMENTS:.2f}u")
+def serpentine(x, y, segments, length):
+    """rppd segments side by side, joined alternately at top and bottom."""
+    segment = kit.pcell(layout, "rppd", w="0.5u", l=f"{length}u")
+    for index in range(segments):
+        kit.place(top, segment, x + index * TIMER_PITCH, y)
+    for index in range(segments - 1):
+        x1 = x + index * TIMER_PITCH
+        if index % 2 == 0:
+            kit.box(top, "Metal1", x1 + 0.02, y + length + 0.13, x1 + TIMER_PITCH + 0.48, y + length + 0.43)
+        else:
+            kit.box(top, "Metal1", x1 + 0.02, y - 0.43, x1 + TIMER_PITCH + 0.48, y - 0.13)
+
+
+# timer
 timer_x, timer_y = 3.0, 101.0
-length = 385 / TIMER_SEGMENTS
-for index in range(TIMER_SEGMENTS):
-    kit.place(top, segment, timer_x + index * TIMER_PITCH, timer_y)
-for index in range(TIMER_SEGMENTS - 1):
-    x1 = timer_x + index * TIMER_PITCH
-    if index % 2 == 0:
-        kit.box(top, "Metal1", x1 + 0.02, timer_y + length + 0.13, x1 + TIMER_PITCH + 0.48, timer_y + length + 0.43)
-    else:
-        kit.box(top, "Metal1", x1 + 0.02, timer_y - 0.43, x1 + TIMER_PITCH + 0.48, timer_y - 0.13)
+length = round(385 / TIMER_SEGMENTS, 2)
+serpentine(timer_x, timer_y, TIMER_SEGMENTS, length)
 
 # VDD end drops from Metal4, the RC end runs right on Metal2 to the trigger
 kit.box(top, "Metal1", timer_x - 0.1, 99.5, timer_x + 0.6, timer_y - 0.13)
@@ -384,33 +389,26 @@ line(x_dp + 2.5, rc_foot, row0 + FINGER + 0.43)
 gate_tap(x_dp + 2.5, row0 + FINGER)
 
 # hold resistor: segments beside the timer, VSS at the first foot and K at the last head
-hold = kit.pcell(layout, "rppd", w="0.5u", l=f"{HOLD_LENGTH}u")
 hold_x = timer_x + TIMER_SEGMENTS * TIMER_PITCH
-hold_length = HOLD_LENGTH
-for index in range(HOLD_SEGMENTS):
-    kit.place(top, hold, hold_x + index * TIMER_PITCH, timer_y)
-for index in range(HOLD_SEGMENTS - 1):
-    x1 = hold_x + index * TIMER_PITCH
-    if index % 2 == 0:
-        kit.box(top, "Metal1", x1 + 0.02, timer_y + hold_length + 0.13, x1 + TIMER_PITCH + 0.48,
-                timer_y + hold_length + 0.43)
-    else:
-        kit.box(top, "Metal1", x1 + 0.02, timer_y - 0.43, x1 + TIMER_PITCH + 0.48, timer_y - 0.13)
+serpentine(hold_x, timer_y, HOLD_SEGMENTS, HOLD_LENGTH)
 kit.box(top, "Metal1", hold_x + 0.02, RES_Y[1] + 3.0, hold_x + 0.48, timer_y - 0.13)
 kit.place(top, via_m1_m5, hold_x + 0.25, RES_Y[1] + 3.5)
 hold_end = hold_x + (HOLD_SEGMENTS - 1) * TIMER_PITCH
-kit.box(top, "Metal1", hold_end + 0.02, timer_y + hold_length + 0.13, hold_end + 0.48, k_y + 0.3)
+kit.box(top, "Metal1", hold_end + 0.02, timer_y + HOLD_LENGTH + 0.13, hold_end + 0.48, k_y + 0.3)
 kit.place(top, via_m1_m2, hold_end + 0.25, k_y)
 kit.box(top, "Metal2", CAP_GAP_X - 0.3, k_y - 0.3, k_x + 0.3, k_y + 0.3)
 kit.place(top, via_m2_m3, CAP_GAP_X, k_y)
 kit.place(top, via_m3_tm1, CAP_GAP_X, k_y)
 
-# RF and RTG turned along the row under the VSS bar's Metal5
-for name, x_right, y in (("RF", 52.0, RES_Y[1]), ("RTG", 48.0, RES_Y[0])):
-    resistor = kit.pcell(layout, "rhigh", w="0.5u", l="34u")
+# RF and RTG turned along the row under the VSS bar's Metal5, each giving its right and left head
+def turned_rhigh(x_right, y, length=34.0):
+    resistor = kit.pcell(layout, "rhigh", w="0.5u", l=f"{length:g}u")
     top.insert(db.CellInstArray(resistor.cell_index(), db.Trans(1, False, round(x_right * 1000), round(y * 1000))))
-rf_hf, rf_vss = (52.25, RES_Y[1] + 0.25), (17.75, RES_Y[1] + 0.25)
-rtg_n2, rtg_tg = (48.25, RES_Y[0] + 0.25), (13.75, RES_Y[0] + 0.25)
+    return (x_right + 0.25, y + 0.25), (x_right - length - 0.25, y + 0.25)
+
+
+rf_hf, rf_vss = turned_rhigh(52.0, RES_Y[1])
+rtg_n2, rtg_tg = turned_rhigh(48.0, RES_Y[0])
 head_tap(*rf_hf)
 kit.box(top, "Metal3", rf_hf[0] - 0.3, rf_hf[1] - 0.3, hf_x + 0.3, rf_hf[1] + 0.3)
 line(hf_x, rf_hf[1], unit_y + FINGER + 0.43)
